@@ -1,0 +1,90 @@
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+
+class KitError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    pcell: str
+    min_w_um: float
+    min_l_um: float
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    passives: str
+
+
+NAME = "ihp-sg13g2"
+
+DEVICES = {
+    "sg13_lv_nmos": Device("sg13_lv_nmos", "nmos", 0.15, 0.13),
+    "sg13_lv_pmos": Device("sg13_lv_pmos", "pmos", 0.15, 0.13),
+}
+
+# the locked corners of the specification; passives "typ" loads res_typ and cap_typ
+CORNERS = {
+    "tt": Corner("tt", "tt", 1.2, 27.0, "typ"),
+    "ss": Corner("ss", "ss", 1.08, 125.0, "wcs"),
+    "ff": Corner("ff", "ff", 1.32, -40.0, "bcs"),
+    "sf": Corner("sf", "sf", 1.2, 27.0, "typ"),
+    "fs": Corner("fs", "fs", 1.2, 27.0, "typ"),
+}
+
+# a finger narrower than this gets no contacts from the PCell unless it is on the 10 nm grid
+SMALL_FINGER_UM = 0.3
+FINGER_GRID_NM = 10
+
+# layout database unit and manufacturing grid
+DBU_UM = 0.001
+GRID_NM = 5
+
+
+def check(kit: str) -> str:
+    if kit != NAME:
+        raise KitError(f"kit: unknown kit '{kit}', the only kit is '{NAME}'")
+    return kit
+
+
+def device(model: str) -> Device:
+    if model not in DEVICES:
+        raise KitError(f"model: unknown device '{model}', known are {', '.join(DEVICES)}")
+    return DEVICES[model]
+
+
+def finger_ok(width_um: float) -> bool:
+    nm = round(width_um * 1000, 6)
+    if width_um >= SMALL_FINGER_UM:
+        return abs(nm - round(nm / GRID_NM) * GRID_NM) < 1e-6
+    return abs(nm - round(nm / FINGER_GRID_NM) * FINGER_GRID_NM) < 1e-6
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT: not set, it must name the folder that holds ihp-sg13g2")
+    path = Path(root) / NAME
+    if not path.is_dir():
+        raise KitError(f"PDK_ROOT: {path} does not exist")
+    return path
+
+
+def ngspice_models() -> Path:
+    return pdk_root() / "libs.tech" / "ngspice" / "models"
+
+
+def ngspice_osdi() -> Path:
+    return pdk_root() / "libs.tech" / "ngspice" / "osdi"
+
+
+def klayout_python() -> Path:
+    return pdk_root() / "libs.tech" / "klayout" / "python"

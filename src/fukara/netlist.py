@@ -1,0 +1,33 @@
+from fukara.layout import device_names, output_net
+from fukara.record import FolderRecord
+
+
+def _um(value: float) -> str:
+    return f"{value:g}u"
+
+
+def _device(name, drain, gate, source, group):
+    return (f"X{name} {drain} {gate} {source} vdd sg13_lv_pmos "
+            f"w={_um(group.w_um)} l={_um(group.l_um)} ng={group.fingers}")
+
+
+def copier4_ports(record: FolderRecord) -> list[str]:
+    names = device_names(record.folds)
+    return ["vdd", "vcp"] + [output_net(name) for name in names]
+
+
+def copier4(record: FolderRecord, source: str) -> str:
+    copier = record.groups["copier"]
+    cascode = record.groups["copier_cascode"]
+    lines = [
+        f"* copier4, written by fukara build from {source}; edit the sizing record, not this file",
+        f".subckt copier4 {' '.join(copier4_ports(record))}",
+    ]
+    for name in device_names(record.folds):
+        out = output_net(name)
+        for unit in range(1, copier.units + 1):
+            lines.append(_device(f"M{name}_{unit}", f"d{name}", "iin", "vdd", copier))
+        for unit in range(1, cascode.units + 1):
+            lines.append(_device(f"C{name}_{unit}", out, "vcp", f"d{name}", cascode))
+    lines.append(".ends copier4")
+    return "\n".join(lines) + "\n"
