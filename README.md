@@ -1,0 +1,34 @@
+# fukara
+
+fukara sizes, draws and checks current-mode folding front ends on IHP SG13G2 with the 1.2 V devices
+sg13_lv_nmos and sg13_lv_pmos. Its first block is the saw-tooth folding amplifier with N = 4 folds of
+IF = 4 uA. This release holds the folder's input mirror, copier4, from its sizing record through layout,
+extraction and sign-off.
+
+## Commands
+
+On a fresh machine, from the repository's root:
+
+    make          # installs fukara, builds the folder's cells and runs signoff run signoff/folder4.toml
+    make test     # installs fukara and runs the tests
+
+Both need Python 3.11, the IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`), ngspice, KLayout,
+Magic and Netgen, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS`
+is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists each
+row, cell, fault and tool feature that is not built or not met yet.
+
+| Command | What it does |
+|---|---|
+| `fukara build folder designs/folder4/sized.json` | writes the netlist `cells/copier4.spice` and the layout `build/folder4/copier4.gds` from the sizing record |
+| `make netlists` | rewrites the committed netlists after a change to the record or the generators |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `src/fukara` | the package: kit, sizing record, first-order equations, ngspice runner, netlist and layout writers |
+| `designs/folder4` | the sizing record of the N = 4 folder |
+| `cells` | the generated netlists, committed and compared with a fresh build by signoff |
+| `signoff` | the sign-off configuration, the locked limits and the pending list |
+| `doc` | the copier's design notes and the design review table |
+| `tests` | pytest tests, with their own inputs in `tests/cases` |
