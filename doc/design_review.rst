@@ -49,10 +49,10 @@ Findings of the design review
        keep-alive current is part of the design, and the regulated copier input
        is the planned remedy. Rows 1, 2, 3 and 5 are budgeted together on one
        copier device, and row 5 is the row at risk if no point closes all four.
-     - Not covered yet. Step 1, copier cell bench of step settling at ss for
-       keep-alive currents of 0, 2 and 4 uA, which is not part of this
-       release. Then step 2 for the regulated input and step 6 for the
-       settling estimate against ngspice.
+     - Not covered yet. The copier cell bench of step settling at ss for
+       keep-alive currents of 0, 2 and 4 uA, pending as fukara:bench_copier.
+       Then step 2 for the regulated input and step 6 for the settling
+       estimate against ngspice.
    * - R3
      - high
      - With a 20 uA input at ss, out sits at 0.62 V and leaves only 0.46 V for
@@ -65,7 +65,7 @@ Findings of the design review
      - Partly covered by tests/test_first_order.py, which compares the
        headroom sum of the record at ss with an ngspice operating point of the
        schematic copier4. The sweep of out from 0.54 V to 0.66 V lands with the
-       copier cell bench of step 1, and row 2 at ss in step 5.
+       copier cell bench (fukara:bench_copier), and row 2 at ss in step 5.
    * - R4
      - high
      - Scaler units at gm/ID 6 have a Vdsat of 0.44 V at 125 C, so a cascoded
@@ -230,4 +230,5 @@ column.
      - The pin table states a source capacitance range for iin. The
        phase-margin and step benches run at both ends of that range, with
        phase margin taken at 0 and 20 uA input.
-     - Not built yet. Kept open by folder4:spec:phase_margin_source_cap.
+     - Not built yet. Kept open by fukara:regulated_input_source_cap. The
+       range of 0 to 0.5 pF is stated in the pin table of doc/folder.rst.

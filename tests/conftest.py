@@ -20,7 +20,7 @@ def record_path():
 
 
 @pytest.fixture
-def sized():
+def record_data():
     return json.loads((ROOT / RECORD).read_text())
 
 

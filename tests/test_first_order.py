@@ -69,3 +69,14 @@ def test_doc_quotes_the_record(sized):
     text = (ROOT / "doc/copier.rst").read_text()
     for name in ("copier_gate_cap_ff", "copier_vdsat_ss_mv", "cascode_vdsat_ss_mv", "ix_stack_ss_mv"):
         assert f"{sized.predicted[name]:g}" in text, name
+
+
+def test_squares_follow_the_gm_id_targets(sized, tmp_path):
+    deck = (ROOT / "tests/cases/pmos_gm_id.sp").read_text()
+    per_square = spice.run(deck, tmp_path, kit.CORNERS["tt"])
+    current = sized.targets["copier_current_ua"]
+    for group, target in (("copier", "copier_gm_id_tt"), ("copier_cascode", "cascode_gm_id_tt")):
+        devices = sized.groups[group]
+        squares = devices.total_w_um / devices.l_um
+        key = f"l{devices.l_um * 1000:g}n_gm_id{sized.targets[target]:g}_ua_per_square"
+        assert squares == pytest.approx(current / per_square[key], rel=0.1), group

@@ -35,8 +35,8 @@ def test_pins(db, drawn):
         for shape in top.shapes(drawing.layer(*text_layer)).each():
             if shape.is_text():
                 point = shape.text.trans.disp
-                inside_pin = any(p.inside(point) for p in pins.each())
-                inside_metal = any(p.inside(point) for p in metal.each())
+                inside_pin = any(polygon.inside(point) for polygon in pins.each())
+                inside_metal = any(polygon.inside(point) for polygon in metal.each())
                 labels[shape.text.string] = inside_pin and inside_metal
     for port in netlist.copier4_ports(loaded):
         assert labels.get(port) is True, port
@@ -76,13 +76,13 @@ def test_guard_ring(db, drawn):
     assert (ring & region(db, drawing, (14, 0))).is_empty()
 
 
-def test_odd_fingers(sized):
-    sized["groups"]["copier"].update(fingers=3, w_um=6.3)
+def test_odd_fingers(record_data):
+    record_data["groups"]["copier"].update(fingers=3, w_um=6.3)
     with pytest.raises(layout.LayoutError, match="groups.copier.fingers"):
-        layout.copier4(record.parse(sized))
+        layout.copier4(record.parse(record_data))
 
 
-def test_units(sized):
-    sized["groups"]["copier"].update(units=6)
+def test_units(record_data):
+    record_data["groups"]["copier"].update(units=6)
     with pytest.raises(layout.LayoutError, match="groups.copier.units"):
-        layout.copier4(record.parse(sized))
+        layout.copier4(record.parse(record_data))

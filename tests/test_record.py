@@ -30,8 +30,8 @@ def refuse(path, outputs):
     assert result.exit_code != 0
     assert (cells / "copier4.spice").read_text() == NETLIST
     assert (build / "copier4.gds").read_bytes() == LAYOUT
-    assert sorted(p.name for p in cells.iterdir()) == ["copier4.spice"]
-    assert sorted(p.name for p in build.iterdir()) == ["copier4.gds"]
+    assert sorted(item.name for item in cells.iterdir()) == ["copier4.spice"]
+    assert sorted(item.name for item in build.iterdir()) == ["copier4.gds"]
     return result.output
 
 
@@ -41,29 +41,29 @@ def test_committed_loads(record_path):
     assert loaded.folds == 4
 
 
-def copier(sized, **values):
-    sized["groups"]["copier"].update(values)
-    return sized
+def copier(data, **values):
+    data["groups"]["copier"].update(values)
+    return data
 
 
 @pytest.mark.parametrize("change, field", [
-    (lambda s: s.update(kit="nokit"), "kit"),
-    (lambda s: s.pop("keep_alive_ua"), "keep_alive_ua"),
-    (lambda s: copier(s, w_um=0.29), "groups.copier.w_um"),
-    (lambda s: copier(s, l_um=0.125), "groups.copier.l_um"),
-    (lambda s: copier(s, w_um=0.55), "groups.copier.fingers"),
+    (lambda data: data.update(kit="nokit"), "kit"),
+    (lambda data: data.pop("keep_alive_ua"), "keep_alive_ua"),
+    (lambda data: copier(data, w_um=0.29), "groups.copier.w_um"),
+    (lambda data: copier(data, l_um=0.125), "groups.copier.l_um"),
+    (lambda data: copier(data, w_um=0.55), "groups.copier.fingers"),
 ], ids=["kit", "missing", "narrow", "short", "finger"])
-def test_refused(sized, tmp_path, outputs, change, field):
-    change(sized)
+def test_refused(record_data, tmp_path, outputs, change, field):
+    change(record_data)
     path = tmp_path / "sized.json"
-    path.write_text(json.dumps(sized))
+    path.write_text(json.dumps(record_data))
     assert f"{field}:" in refuse(path, outputs)
 
 
 @pytest.mark.parametrize("values", [{"w_um": 0.3}, {"l_um": 0.13}], ids=["width", "length"])
-def test_minimum_accepted(sized, values):
-    parsed = record.parse(copier(sized, **values))
-    assert parsed.groups["copier"].w_um / parsed.groups["copier"].fingers >= 0.15
+def test_minimum_accepted(record_data, values):
+    group = record.parse(copier(record_data, **values)).groups["copier"]
+    assert group.model_dump(include=set(values)) == values
 
 
 def test_not_json(tmp_path, outputs):

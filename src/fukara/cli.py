@@ -10,7 +10,7 @@ from fukara.record import RecordError, load, write_atomic
 
 
 def _fail(message: str) -> None:
-    Console(stderr=True, highlight=False).print(f"fukara: {message}", markup=False)
+    Console(stderr=True, highlight=False).print(f"fukara: {message}", markup=False, soft_wrap=True)
     sys.exit(2)
 
 
