@@ -56,7 +56,7 @@ def test_common_centroid(drawn):
         order = [slot.device for slot in row[1:-1]]
         assert order == order[::-1]
         counts.update(order)
-    names = layout.device_names(loaded.folds)
+    names = netlist.device_names(loaded.folds)
     assert sorted(counts) == sorted(names)
     assert set(counts.values()) == {loaded.groups["copier"].units}
 

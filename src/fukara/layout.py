@@ -3,7 +3,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from fukara import kit
-from fukara.record import FolderRecord, write_atomic
+from fukara.netlist import device_names, output_net, um
+from fukara.record import FolderRecord
 
 ACTIV = (1, 0)
 GATPOLY = (5, 0)
@@ -26,6 +27,7 @@ POLY_CONT_TO_ACTIV = 300
 VIA_SIZE = 190
 M1_VIA_PAD = (210, 290)
 M1_CONT_END = 50
+M2_VIA_END = 65
 TRACK_WIDTH = 200
 TRACK_PITCH = 440
 TRACK_START = 400
@@ -65,20 +67,6 @@ class Slot:
 @dataclass
 class Plan:
     rows: list[list[Slot]] = field(default_factory=list)
-    ring: tuple[int, int, int, int] = (0, 0, 0, 0)
-    pins: dict[str, tuple[str, tuple[int, int, int, int]]] = field(default_factory=dict)
-
-
-def _um(value: float) -> str:
-    return f"{value:g}u"
-
-
-def device_names(folds: int) -> list[str]:
-    return ["in"] + [f"cp{k}" for k in range(1, folds)] + ["ix"]
-
-
-def output_net(device: str) -> str:
-    return "iin" if device == "in" else ("ix" if device == "ix" else f"i{device}")
 
 
 class Drawing:
@@ -104,7 +92,7 @@ class Drawing:
         key = (w_um, l_um, fingers)
         if key not in self.variants:
             cell = self.layout.create_cell(
-                "pmos", "SG13_dev", {"w": _um(w_um), "l": _um(l_um), "ng": str(fingers)})
+                "pmos", "SG13_dev", {"w": um(w_um), "l": um(l_um), "ng": str(fingers)})
             if cell is None:
                 raise LayoutError("the kit's PCell library SG13_dev did not load")
             self.variants[key] = cell
@@ -203,11 +191,9 @@ def copier4(record: FolderRecord):
         raise LayoutError("groups.copier.w_um: a unit is too narrow for its routing tracks")
 
     # common-centroid rows of the mirror devices
-    half = copier.units // 4
-    first = names * 0
-    for _ in range(half):
-        first += names + names[::-1]
-    orders = [first, [names[len(names) - 1 - names.index(n)] for n in first]]
+    first = (names + names[::-1]) * (copier.units // 4)
+    swapped = dict(zip(names, names[::-1]))
+    orders = [first, [swapped[name] for name in first]]
     row_y = [0, height + ROW_GAP]
     gate_y = height + ROW_GAP // 2
     vias = []
@@ -258,7 +244,8 @@ def copier4(record: FolderRecord):
     islands = [name for name in names for _ in range(cascode.units)]
     row_width = 2 * (cd_width + ISLAND_GAP) + len(islands) * c_width + (len(islands) - 1) * ISLAND_GAP
     yc0 = row_y[1] + height + CASCODE_GAP
-    x = (array_left + row_right - row_width) // 2
+    cascode_left = (array_left + row_right - row_width) // 2
+    x = cascode_left
     slots = []
     c_rail = [None, None]
     for k in range(len(islands) + 2):
@@ -317,7 +304,6 @@ def copier4(record: FolderRecord):
     right = max(body.right, row_right, cascode_right) + RING_MARGIN
     bottom, top = body.bottom - RING_MARGIN, body.top + RING_MARGIN
     ring = (left - RING_WIDTH, bottom - RING_WIDTH, right + RING_WIDTH, top + RING_WIDTH)
-    plan.ring = ring
     for spec in (ACTIV, METAL1):
         d.box(spec, ring[0], ring[1], ring[2], bottom)
         d.box(spec, ring[0], top, ring[2], ring[3])
@@ -338,13 +324,13 @@ def copier4(record: FolderRecord):
     ring_x = right + RING_WIDTH // 2
     for (r, net), y in tracks.items():
         if net == "vdd":
-            row_left = array_left if r < 2 else (array_left + row_right - row_width) // 2
+            row_left = array_left if r < 2 else cascode_left
             d.track(row_left - VIA_SIZE, ring_x + M1_VIA_PAD[0], y)
             d.via(ring_x, y)
         elif net in wire_x:
-            d.track(wire_x[net] - VIA_SIZE // 2 - 65, row_right if r < 2 else cascode_right, y)
+            d.track(wire_x[net] - VIA_SIZE // 2 - M2_VIA_END, row_right if r < 2 else cascode_right, y)
         else:
-            d.track((array_left + row_right - row_width) // 2, cascode_right, y)
+            d.track(cascode_left, cascode_right, y)
 
     # pins
     for name in names:
@@ -352,12 +338,9 @@ def copier4(record: FolderRecord):
         y = tracks[(2, net)]
         b = (cascode_right - 2000, y - TRACK_WIDTH // 2, cascode_right, y + TRACK_WIDTH // 2)
         d.pin(METAL2_PIN, METAL2_TEXT, net, b)
-        plan.pins[net] = ("Metal2", b)
     d.pin(METAL1_PIN, METAL1_TEXT, "vcp", vcp_rail)
-    plan.pins["vcp"] = ("Metal1", vcp_rail)
     vdd_pin = (right, bottom, ring[2], bottom + 2000)
     d.pin(METAL1_PIN, METAL1_TEXT, "vdd", vdd_pin)
-    plan.pins["vdd"] = ("Metal1", vdd_pin)
     return d.layout, plan
 
 
@@ -367,5 +350,3 @@ def write_gds(layout, path: Path) -> None:
     layout.write(str(temporary))
     temporary.replace(path)
 
-
-__all__ = ["copier4", "write_gds", "LayoutError", "Plan", "Slot", "device_names", "output_net", "write_atomic"]

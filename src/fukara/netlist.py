@@ -1,14 +1,21 @@
-from fukara.layout import device_names, output_net
 from fukara.record import FolderRecord
 
 
-def _um(value: float) -> str:
+def um(value: float) -> str:
     return f"{value:g}u"
+
+
+def device_names(folds: int) -> list[str]:
+    return ["in"] + [f"cp{k}" for k in range(1, folds)] + ["ix"]
+
+
+def output_net(device: str) -> str:
+    return "iin" if device == "in" else ("ix" if device == "ix" else f"i{device}")
 
 
 def _device(name, drain, gate, source, group):
     return (f"X{name} {drain} {gate} {source} vdd sg13_lv_pmos "
-            f"w={_um(group.w_um)} l={_um(group.l_um)} ng={group.fingers}")
+            f"w={um(group.w_um)} l={um(group.l_um)} ng={group.fingers}")
 
 
 def copier4_ports(record: FolderRecord) -> list[str]:

@@ -85,7 +85,6 @@ class FolderRecord(Strict):
         for name in ("copier", "copier_cascode"):
             if name not in self.groups:
                 raise ValueError(f"groups.{name}: missing, the copier needs it")
-        for name in ("copier", "copier_cascode"):
             if self.groups[name].model != "sg13_lv_pmos":
                 raise ValueError(f"groups.{name}.model: the copier is PMOS, not {self.groups[name].model}")
         return self
