@@ -22,3 +22,23 @@ def test_finger_rule(width, ok):
 def test_unknown_device():
     with pytest.raises(kit.KitError, match="nokit_nmos"):
         kit.device("nokit_nmos")
+
+
+def test_unknown_device_has_no_mismatch():
+    with pytest.raises(kit.KitError, match="nokit_pmos"):
+        kit.mismatch("nokit_pmos")
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos"])
+def test_mismatch_constants_match_the_kit_library(model):
+    library = kit.ngspice_models() / "sg13g2_moslv_mismatch.lib"
+    prefix = model.replace("sg13_", "sg13g2_")
+    values = {}
+    for line in library.read_text().splitlines():
+        fields = line.replace("=", " ").split()
+        if len(fields) == 3 and fields[0] == ".param" and fields[1].startswith(prefix):
+            values[fields[1].rsplit("_", 2)[1]] = float(fields[2])
+    constants = kit.mismatch(model)
+    expected = {"delvto": constants.a_vt_mv_um * 1e-3, "factuo": constants.a_beta_pct_um / 100,
+                "dw": constants.sigma_w_nm * 1e-9, "dl": constants.sigma_l_nm * 1e-9}
+    assert values == pytest.approx(expected)

@@ -1,6 +1,8 @@
+import math
+
 import pytest
 
-from fukara import predict
+from fukara import predict, record
 
 
 def test_vdsat():
@@ -22,3 +24,120 @@ def test_ix_stack():
     assert predict.ix_stack_ss_v(12, 15) == pytest.approx(expected, abs=1e-9)
     assert predict.ix_stack_ss_v(15, 12) == pytest.approx(expected, abs=1e-9)
     assert abs(predict.ix_stack_ss_v(12, 15) - predict.ix_stack_ss_v(12, 7.5)) > 0.1
+
+
+UT_27C = 8.617333262e-5 * 300.15
+
+
+def weak_line(cap_ff=1000.0, slope_factor=1.25):
+    return predict.GateLine(cap_ff, 1 / (slope_factor * UT_27C), 22.0, slope_factor, 27.0)
+
+
+def test_gm_id_interpolation_by_hand():
+    n_ut = 1.25 * UT_27C
+    line = predict.GateLine(1000.0, 0.5 / n_ut, 10.0, 1.25, 27.0)
+    assert line.gm_id_at(10.0) == pytest.approx(0.5 / n_ut, rel=1e-9)
+    # inversion coefficient 2 at 10 uA, so 8 at 40 uA
+    assert line.gm_id_at(40.0) == pytest.approx(2 / (1 + 33 ** 0.5) / n_ut, rel=1e-9)
+    assert line.gm_id_at(0.001) == pytest.approx(1 / n_ut, rel=1e-3)
+
+
+def test_rise_in_weak_inversion_by_hand():
+    # logistic charging of the gate line: t = (n UT C / If) (ln((If - band) / band) + ln((If - I0) / I0))
+    tau_ns = 1.25 * UT_27C * 1e-12 / 22e-6 * 1e9
+    expected = tau_ns * (math.log(21.84 / 0.16) + math.log(20 / 2))
+    assert expected == pytest.approx(10.60, abs=0.01)
+    assert predict.rise_settling_ns(weak_line(), 2.0, 22.0, 0.16) == pytest.approx(expected, rel=2e-3)
+
+
+def test_fall_in_weak_inversion_by_hand():
+    tau_ns = 1.25 * UT_27C * 1e-12 / 2e-6 * 1e9
+    expected = tau_ns * math.log((1 / 22 - 1 / 2) / (1 / 2.16 - 1 / 2))
+    assert predict.fall_settling_ns(weak_line(), 22.0, 2.0, 0.16) == pytest.approx(expected, rel=2e-3)
+    tail_ns = 1.25 * UT_27C * 1e-12 * (1 / 0.16e-6 - 1 / 22e-6) * 1e9
+    assert predict.fall_settling_ns(weak_line(), 22.0, 0.0, 0.16) == pytest.approx(tail_ns, rel=2e-3)
+
+
+def test_falling_tail_by_hand():
+    # 1.25 x 25.87 mV x 1 pF / 10 ns
+    assert predict.falling_tail_ua(weak_line(), 10.0) == pytest.approx(3.2331, rel=2e-4)
+    assert predict.falling_tail_ua(weak_line(2000.0), 20.0) == pytest.approx(3.2331, rel=2e-4)
+
+
+def test_strong_inversion_is_slower_than_weak():
+    strong = predict.GateLine(1000.0, 10.0, 22.0, 1.25, 27.0)
+    weak = predict.rise_settling_ns(weak_line(), 2.0, 22.0, 0.16)
+    assert predict.rise_settling_ns(strong, 2.0, 22.0, 0.16) > 1.5 * weak
+
+
+@pytest.mark.parametrize("field, value", [("cap_ff", 0.0), ("cap_ff", -1.0), ("gm_id", 0.0), ("at_ua", 0.0),
+                                          ("slope_factor", 0.99), ("temp_c", -274.0)])
+def test_gate_line_refused(field, value):
+    values = {"cap_ff": 1000.0, "gm_id": 10.0, "at_ua": 22.0, "slope_factor": 1.25, "temp_c": 27.0}
+    values[field] = value
+    with pytest.raises(predict.PredictError, match=field):
+        predict.GateLine(**values)
+
+
+def test_gm_id_just_past_weak_inversion_refused():
+    limit = 1 / (1.25 * UT_27C)
+    predict.GateLine(1000.0, limit * 0.999, 22.0, 1.25, 27.0)
+    with pytest.raises(predict.PredictError, match="weak-inversion limit"):
+        predict.GateLine(1000.0, limit * 1.001, 22.0, 1.25, 27.0)
+
+
+def test_settling_limits():
+    line = weak_line()
+    assert predict.rise_settling_ns(line, 1e-6, 20.0, 0.16) > predict.rise_settling_ns(line, 2.0, 22.0, 0.16)
+    with pytest.raises(predict.PredictError, match="start_ua"):
+        predict.rise_settling_ns(line, 0.0, 20.0, 0.16)
+    with pytest.raises(predict.PredictError, match="final_ua"):
+        predict.rise_settling_ns(line, 2.0, 2.16, 0.16)
+    predict.rise_settling_ns(line, 2.0, 2.17, 0.16)
+    with pytest.raises(predict.PredictError, match="band_ua"):
+        predict.rise_settling_ns(line, 2.0, 22.0, 0.0)
+    with pytest.raises(predict.PredictError, match="final_ua"):
+        predict.fall_settling_ns(line, 22.0, -0.01, 0.16)
+    with pytest.raises(predict.PredictError, match="start_ua"):
+        predict.fall_settling_ns(line, 2.16, 2.0, 0.16)
+    with pytest.raises(predict.PredictError, match="time_ns"):
+        predict.falling_tail_ua(line, 0.0)
+
+
+def group(w_um, l_um, fingers, units):
+    return record.DeviceGroup(model="sg13_lv_pmos", w_um=w_um, l_um=l_um, fingers=fingers, units=units)
+
+
+def test_device_sigma_by_hand():
+    # 25 um2 in 8 fingers of 3.125 um by 1 um, gm/ID 14
+    threshold = 14 * 2.2e-3 / 5
+    factor = 0.0033 / 5
+    width = 0.004 / 3.125 / 8 ** 0.5
+    length = 0.002 / 1 / 8 ** 0.5
+    expected = 100 * math.sqrt(threshold ** 2 + factor ** 2 + width ** 2 + length ** 2)
+    assert expected == pytest.approx(0.6252, abs=1e-4)
+    assert predict.device_sigma_pct(group(6.25, 1.0, 2, 4), 14.0) == pytest.approx(expected, rel=1e-9)
+    device = (group(6.25, 1.0, 2, 4), 14.0)
+    assert predict.pair_sigma_pct(device, device) == pytest.approx(expected * 2 ** 0.5, rel=1e-9)
+
+
+def test_nmos_constants_differ():
+    nmos = record.DeviceGroup(model="sg13_lv_nmos", w_um=6.25, l_um=1.0, fingers=2, units=4)
+    assert predict.device_sigma_pct(nmos, 14.0) > 1.7 * predict.device_sigma_pct(group(6.25, 1.0, 2, 4), 14.0)
+
+
+def test_worst_pair_picks_the_larger_sigma_in_both_orders():
+    reference = (group(6.25, 1.0, 2, 4), 14.0)
+    small, large = (group(6.25, 1.0, 2, 2), 14.0), (group(6.25, 1.0, 2, 8), 14.0)
+    expected = predict.pair_sigma_pct(reference, small)
+    assert expected > predict.pair_sigma_pct(reference, large)
+    assert predict.worst_pair_sigma_pct(reference, [small, large]) == expected
+    assert predict.worst_pair_sigma_pct(reference, [large, small]) == expected
+    assert predict.pair_sigma_pct(small, large) == predict.pair_sigma_pct(large, small)
+
+
+def test_mismatch_refusals():
+    with pytest.raises(predict.PredictError, match="copies"):
+        predict.worst_pair_sigma_pct((group(6.25, 1.0, 2, 4), 14.0), [])
+    with pytest.raises(predict.PredictError, match="gm_id"):
+        predict.device_sigma_pct(group(6.25, 1.0, 2, 4), 0.0)

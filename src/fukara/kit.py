@@ -16,6 +16,14 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Mismatch:
+    a_vt_mv_um: float
+    a_beta_pct_um: float
+    sigma_w_nm: float
+    sigma_l_nm: float
+
+
+@dataclass(frozen=True)
 class Corner:
     name: str
     process: str
@@ -29,6 +37,12 @@ NAME = "ihp-sg13g2"
 DEVICES = {
     "sg13_lv_nmos": Device("sg13_lv_nmos", "nmos", 0.15, 0.13),
     "sg13_lv_pmos": Device("sg13_lv_pmos", "pmos", 0.15, 0.13),
+}
+
+# sg13g2_moslv_mismatch.lib: VT and current factor over the root of the area, W and L of every instance
+MISMATCH = {
+    "sg13_lv_nmos": Mismatch(3.9, 0.5, 4.0, 2.0),
+    "sg13_lv_pmos": Mismatch(2.2, 0.33, 4.0, 2.0),
 }
 
 # the locked corners of the specification; passives "typ" loads res_typ and cap_typ
@@ -59,6 +73,10 @@ def device(model: str) -> Device:
     if model not in DEVICES:
         raise KitError(f"model: unknown device '{model}', known are {', '.join(DEVICES)}")
     return DEVICES[model]
+
+
+def mismatch(model: str) -> Mismatch:
+    return MISMATCH[device(model).name]
 
 
 def finger_ok(width_um: float) -> bool:

@@ -1,4 +1,8 @@
-from fukara.record import FolderRecord
+import math
+from dataclasses import dataclass
+
+from fukara import kit
+from fukara.record import DeviceGroup, FolderRecord
 
 # gate capacitance per gate area of sg13_lv_pmos in inversion, from an ngspice operating point at tt
 CGG_FF_PER_UM2 = 7.5
@@ -25,3 +29,146 @@ def copier_gate_cap_ff(record: FolderRecord) -> float:
 def ix_stack_ss_v(copier_gm_id_tt: float, cascode_gm_id_tt: float) -> float:
     return (vdsat_v(copier_gm_id_tt * SS_GM_ID_SHARE) + vdsat_v(cascode_gm_id_tt * SS_GM_ID_SHARE)
             + HEADROOM_MARGIN_V)
+
+
+BOLTZMANN_V_PER_K = 8.617333262e-5
+# weak-inversion slope factor of sg13_lv_pmos, from gm/ID at 10 nA in ngspice (1.23 at tt, 1.26 at ss)
+PMOS_SLOPE_FACTOR = 1.25
+INTEGRATION_STEPS = 400
+
+
+def thermal_voltage_v(temp_c: float) -> float:
+    if temp_c <= -273.15:
+        raise PredictError(f"temp_c: {temp_c} C is below absolute zero")
+    return BOLTZMANN_V_PER_K * (temp_c + 273.15)
+
+
+def _positive(name: str, value: float) -> None:
+    if not value > 0:
+        raise PredictError(f"{name}: must be positive, not {value:g}")
+
+
+@dataclass(frozen=True)
+class GateLine:
+    """The shared gate line of a diode-connected mirror input and the gm/ID of its input device."""
+    cap_ff: float
+    gm_id: float
+    at_ua: float
+    slope_factor: float
+    temp_c: float
+
+    def __post_init__(self):
+        for name in ("cap_ff", "gm_id", "at_ua"):
+            _positive(name, getattr(self, name))
+        if self.slope_factor < 1:
+            raise PredictError(f"slope_factor: must be at least 1, not {self.slope_factor:g}")
+        limit = 1 / self.n_ut
+        if self.gm_id > limit:
+            raise PredictError(
+                f"gm_id: {self.gm_id:g} lies above the weak-inversion limit 1 / (n UT) = {limit:.4g}")
+
+    @property
+    def n_ut(self) -> float:
+        return self.slope_factor * thermal_voltage_v(self.temp_c)
+
+    def gm_id_at(self, current_ua: float) -> float:
+        """gm/ID from the EKV interpolation 2 / (n UT (1 + sqrt(1 + 4 IC))), fitted at `at_ua`."""
+        _positive("current_ua", current_ua)
+        share = self.gm_id * self.n_ut
+        inversion = ((2 / share - 1) ** 2 - 1) / 4 * current_ua / self.at_ua
+        return 2 / (self.n_ut * (1 + math.sqrt(1 + 4 * inversion)))
+
+
+def _simpson(function, start: float, end: float) -> float:
+    step = (end - start) / INTEGRATION_STEPS
+    total = function(start) + function(end)
+    for i in range(1, INTEGRATION_STEPS):
+        total += (4 if i % 2 else 2) * function(start + i * step)
+    return total * step / 3
+
+
+def rise_settling_ns(line: GateLine, start_ua: float, final_ua: float, band_ua: float) -> float:
+    """Time for a diode-connected mirror to rise from start_ua to within band_ua of final_ua.
+
+    The integral of C dI / (gm(I) (I_final - I)) covers the slewing while the device carries little
+    of the input and the small-signal settling with C / gm at the end. A copier that starts from
+    cut-off starts from its off current, and the time grows with the log of final over start."""
+    _positive("start_ua", start_ua)
+    _positive("band_ua", band_ua)
+    if final_ua - band_ua <= start_ua:
+        raise PredictError(f"final_ua: {final_ua:g} must lie more than band_ua above start_ua {start_ua:g}")
+    cap = line.cap_ff * 1e-15
+
+    # over log I while far from the end, over log (I_final - I) near it, so neither end is singular
+    def far(x):
+        current = math.exp(x)
+        return cap / (line.gm_id_at(current) * (final_ua - current) * 1e-6)
+
+    def near(y):
+        current = final_ua - math.exp(y)
+        return cap / (line.gm_id_at(current) * current * 1e-6)
+
+    middle = max(start_ua, final_ua / 2)
+    total = _simpson(near, math.log(band_ua), math.log(final_ua - middle))
+    if start_ua < middle:
+        total += _simpson(far, math.log(start_ua), math.log(middle))
+    return 1e9 * total
+
+
+def fall_settling_ns(line: GateLine, start_ua: float, final_ua: float, band_ua: float) -> float:
+    """Time for a diode-connected mirror to fall from start_ua to within band_ua of final_ua.
+
+    Only the input device's own current recharges the gate line, so the time is the integral of
+    C dI / (gm(I) (I - I_final)), and with no keep-alive the tail is n UT C / t."""
+    _positive("band_ua", band_ua)
+    if final_ua < 0:
+        raise PredictError(f"final_ua: must not be negative, not {final_ua:g}")
+    if start_ua <= final_ua + band_ua:
+        raise PredictError(f"start_ua: {start_ua:g} must lie more than band_ua above final_ua {final_ua:g}")
+    cap = line.cap_ff * 1e-15
+
+    def far(x):
+        current = math.exp(x)
+        return cap / (line.gm_id_at(current) * (current - final_ua) * 1e-6)
+
+    def near(y):
+        current = final_ua + math.exp(y)
+        return cap / (line.gm_id_at(current) * current * 1e-6)
+
+    middle = (start_ua + final_ua) / 2
+    total = _simpson(near, math.log(band_ua), math.log(middle - final_ua))
+    total += _simpson(far, math.log(middle), math.log(start_ua))
+    return 1e9 * total
+
+
+def falling_tail_ua(line: GateLine, time_ns: float) -> float:
+    """Mirror current long after a fall to zero input, n UT C / t, in weak inversion."""
+    _positive("time_ns", time_ns)
+    return 1e6 * line.n_ut * line.cap_ff * 1e-15 / (time_ns * 1e-9)
+
+
+def device_sigma_pct(group: DeviceGroup, gm_id: float) -> float:
+    """Sigma of one device's current in percent, from the kit's mismatch model."""
+    _positive("gm_id", gm_id)
+    constants = kit.mismatch(group.model)
+    # every finger is an instance of its own once extracted, with its own W and L draw
+    instances = group.units * group.fingers
+    area = group.area_um2
+    threshold = gm_id * constants.a_vt_mv_um * 1e-3 / math.sqrt(area)
+    factor = constants.a_beta_pct_um / 100 / math.sqrt(area)
+    width = constants.sigma_w_nm * 1e-3 / (group.w_um / group.fingers) / math.sqrt(instances)
+    length = constants.sigma_l_nm * 1e-3 / group.l_um / math.sqrt(instances)
+    return 100 * math.sqrt(threshold ** 2 + factor ** 2 + width ** 2 + length ** 2)
+
+
+def pair_sigma_pct(first: tuple[DeviceGroup, float], second: tuple[DeviceGroup, float]) -> float:
+    """Sigma of the current difference of two devices as a share of their current, in percent."""
+    return math.hypot(device_sigma_pct(*first), device_sigma_pct(*second))
+
+
+def worst_pair_sigma_pct(reference: tuple[DeviceGroup, float],
+                         copies: list[tuple[DeviceGroup, float]]) -> float:
+    """The largest pair sigma of the reference device against any of its copies."""
+    if not copies:
+        raise PredictError("copies: at least one copy is needed")
+    return max(pair_sigma_pct(reference, copy) for copy in copies)

@@ -14,14 +14,15 @@ class SpiceError(RuntimeError):
     pass
 
 
-def header(corner: kit.Corner, vdd: float | None = None) -> str:
+def header(corner: kit.Corner, vdd: float | None = None, mismatch: bool = False) -> str:
     supply = corner.vdd if vdd is None else vdd
+    section = f"mos_{corner.process}_mismatch" if mismatch else f"mos_{corner.process}"
     return "\n".join([
-        f".lib cornerMOSlv.lib mos_{corner.process}",
+        f".lib cornerMOSlv.lib {section}",
         f".lib cornerRES.lib res_{corner.passives}",
         f".lib cornerCAP.lib cap_{corner.passives}",
         f".temp {corner.temp:g}",
-        f".param vsupply={supply:g}",
+        f".param vsupply={supply:g} vdd={supply:g}",
         ".option noinit",
     ])
 
@@ -34,7 +35,7 @@ def spiceinit(folder: Path) -> None:
 
 
 def run(deck: str, folder: Path, corner: kit.Corner, files: dict[str, str] | None = None,
-        vdd: float | None = None) -> dict[str, float]:
+        vdd: float | None = None, mismatch: bool = False) -> dict[str, float]:
     """Runs one batch ngspice deck in its own folder and returns its "name = number" lines."""
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice: not found on PATH")
@@ -43,7 +44,7 @@ def run(deck: str, folder: Path, corner: kit.Corner, files: dict[str, str] | Non
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
     title, _, body = deck.partition("\n")
-    (folder / "deck.sp").write_text(f"{title}\n{header(corner, vdd)}\n{body}")
+    (folder / "deck.sp").write_text(f"{title}\n{header(corner, vdd, mismatch)}\n{body}")
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,

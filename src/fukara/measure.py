@@ -1,0 +1,202 @@
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+# this module runs in the benches' post scripts under any python3, so it uses the standard library only
+
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SHOW_NAME = re.compile(r"^n\.xdut\.([^.\s]+)\.")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Trace:
+    time: list[float]
+    columns: list[list[float]]
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+
+
+def read_wrdata(path: str | Path, vectors: int) -> Trace:
+    """Reads a file of ngspice's wrdata with a scale and a value column for each vector."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    time, columns = [], [[] for _ in range(vectors)]
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * vectors:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields where {2 * vectors} were expected")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: a field is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
+        scale = values[0::2]
+        if any(value != scale[0] for value in scale):
+            raise MeasureError(f"{path}:{number}: the scale columns differ")
+        if time and scale[0] <= time[-1]:
+            raise MeasureError(f"{path}:{number}: the scale does not increase")
+        time.append(scale[0])
+        for column, value in zip(columns, values[1::2]):
+            column.append(value)
+    if len(time) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    return Trace(time, columns)
+
+
+def crossing(time: list[float], values: list[float], level: float, after: float, rising: bool) -> float:
+    """First time at or after `after` at which the values pass `level` in the given sense."""
+    for i in range(len(time) - 1):
+        if time[i + 1] < after:
+            continue
+        below, above = values[i] - level, values[i + 1] - level
+        if (rising and below < 0 <= above) or (not rising and below > 0 >= above):
+            at = time[i] + (time[i + 1] - time[i]) * below / (below - above)
+            if at >= after:
+                return at
+    sense = "rising" if rising else "falling"
+    raise MeasureError(f"no {sense} crossing of {level:g} after {after:g}")
+
+
+def _interpolate(time: list[float], values: list[float], at: float) -> float:
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"time {at:g} lies outside the trace, {time[0]:g} to {time[-1]:g}")
+    for i in range(len(time) - 1):
+        if time[i] <= at <= time[i + 1]:
+            share = (at - time[i]) / (time[i + 1] - time[i])
+            return values[i] + share * (values[i + 1] - values[i])
+    return values[-1]
+
+
+def value_at(time: list[float], values: list[float], at: float) -> float:
+    return _interpolate(time, values, at)
+
+
+def final_value(time: list[float], values: list[float], end: float, window: float) -> float:
+    """Time-weighted mean of the values over the window that ends at `end`."""
+    if window <= 0:
+        raise MeasureError(f"window: must be positive, not {window:g}")
+    start = end - window
+    points = [(start, _interpolate(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < end]
+    points.append((end, _interpolate(time, values, end)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / window
+
+
+def settling_time(time: list[float], values: list[float], start: float, end: float, band: float,
+                  window: float) -> float:
+    """Time from `start` to the last moment before `end` at which the values lie outside the band.
+
+    The band is centred on the mean over the last `window` of the level. A trace that is still outside
+    the band at `end` gives the whole level, end - start."""
+    if band <= 0:
+        raise MeasureError(f"band: must be positive, not {band:g}")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"the level {start:g} to {end:g} does not lie inside the trace")
+    final = final_value(time, values, end, window)
+    inside = [(t, v) for t, v in zip(time, values) if start < t < end]
+    points = [(start, _interpolate(time, values, start))] + inside + [(end, _interpolate(time, values, end))]
+    if abs(points[-1][1] - final) > band:
+        return end - start
+    for (t0, v0), (t1, v1) in zip(reversed(points[:-1]), reversed(points[1:])):
+        if abs(v0 - final) > band:
+            edge = final + band if v0 > final else final - band
+            return t0 + (t1 - t0) * (v0 - edge) / (v0 - v1) - start
+    return 0.0
+
+
+def show_sections(log: str, marker: str) -> dict[str, dict[str, dict[str, float]]]:
+    """Device tables of ngspice's show command, by the word that follows each `marker` line.
+
+    Each table maps the device's instance name under xdut to its printed parameters."""
+    sections: dict[str, dict[str, dict[str, float]]] = {}
+    current = None
+    names: list[str] = []
+    for number, line in enumerate(log.splitlines(), 1):
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == marker:
+            current = sections.setdefault(fields[1], {})
+            names = []
+            continue
+        if current is None:
+            continue
+        if not fields:
+            names = []
+        elif fields[0] == "device":
+            names = []
+            for name in fields[1:]:
+                match = SHOW_NAME.match(name)
+                if not match:
+                    raise MeasureError(f"log line {number}: device name '{name}' is not under xdut")
+                names.append(match.group(1).lower())
+                current.setdefault(names[-1], {})
+        elif names and fields[0] != "model":
+            if len(fields) != len(names) + 1:
+                raise MeasureError(f"log line {number}: {len(fields) - 1} values for {len(names)} devices")
+            for name, text in zip(names, fields[1:]):
+                try:
+                    current[name][fields[0]] = float(text)
+                except ValueError:
+                    raise MeasureError(f"log line {number}: '{text}' is not a number") from None
+    return sections
+
+
+def subckt_mos(netlist: str, cell: str) -> dict[str, Mos]:
+    """The kit's MOS devices of one subcircuit, by lower-case instance name."""
+    lines: list[str] = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices, inside, found = {}, False, False
+    for line in lines:
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            inside = found = True
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("x") and len(fields) >= 6 and fields[5] in KIT_MOS:
+            devices[fields[0]] = Mos(fields[0], *fields[1:6])
+    if not found:
+        raise MeasureError(f"the netlist holds no subcircuit {cell}")
+    if not devices:
+        raise MeasureError(f"subcircuit {cell} holds no device of the kit")
+    return devices
+
+
+def least_margin_mv(devices: dict[str, Mos], table: dict[str, dict[str, float]], gate: str,
+                    ends: set[str]) -> float:
+    """Least vds - vdss in mV over the devices with this gate whose drain and source are `ends`."""
+    chosen = [device for device in devices.values()
+              if device.gate == gate and {device.drain, device.source} == ends]
+    if not chosen:
+        raise MeasureError(f"no device with gate {gate} between {' and '.join(sorted(ends))}")
+    margins = []
+    for device in chosen:
+        values = table.get(device.name, {})
+        if "vds" not in values or "vdss" not in values:
+            raise MeasureError(f"device {device.name}: vds or vdss missing from the show table")
+        margins.append(1000 * (abs(values["vds"]) - values["vdss"]))
+    return min(margins)

@@ -3,7 +3,7 @@
 fukara sizes, draws and checks current-mode folding front ends on IHP SG13G2 with the 1.2 V devices
 sg13_lv_nmos and sg13_lv_pmos. Its first block is the saw-tooth folding amplifier with N = 4 folds of
 IF = 4 uA. This release holds the folder's input mirror, copier4, from its sizing record through layout,
-extraction and sign-off.
+extraction and sign-off, with its cell bench run by signoff on the extracted cell at every corner.
 
 ## Commands
 
@@ -29,6 +29,7 @@ row, cell, fault and tool feature that is not built or not met yet.
 | `src/fukara` | the package: kit, sizing record, first-order equations, ngspice runner, netlist and layout writers |
 | `designs/folder4` | the sizing record of the N = 4 folder |
 | `cells` | the generated netlists, committed and compared with a fresh build by signoff |
+| `benches` | ngspice decks that signoff runs, with the post scripts that compute figures from their data |
 | `signoff` | the sign-off configuration, the locked limits and the pending list |
 | `doc` | the copier's design notes and the design review table |
 | `tests` | pytest tests, with their own inputs in `tests/cases` |
