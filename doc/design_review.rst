@@ -2,17 +2,18 @@ Design review
 =============
 
 This is the project's own table of the findings of the design review of the
-folder plan (R1 to R13) and of the cases of the second review (S1 to S3), with
-the run that covers each. Step numbers in the last column refer to the list in
-fukara architecture, section Order of work, and name the step in which the
-cover will land.
+folder plan (R1 to R13), of the cases of the second review (S1 to S3) and of
+the later reviews of the changed plan (R14 to R21), with the run that covers
+each. Step numbers in the last column refer to the list in fukara
+architecture, section Order of work, and name the step in which the cover will
+land.
 
 In this release only the copier cell copier4 is built. It comes with its sizing
 record, a netlist writer, a layout generator, signoff DRC, LVS and extraction
-of copier4, and a pytest test in tests/test_first_order.py. That test compares
-the first-order gate capacitance of the copier and the first-order Vdsat sum of
-the IX stack at ss (copier Vdsat plus cascode Vdsat plus 50 mV, at most 0.46 V)
-with an ngspice operating point of the schematic copier4.
+of copier4, and the copier cell bench, which signoff runs on the extracted
+copier4 at every corner and over 40 mismatch samples (doc/copier.rst, section
+Cell bench). The figures named below come from the signoff run of commit
+3687e53.
 
 Findings of the design review
 -----------------------------
@@ -37,8 +38,8 @@ Findings of the design review
        the feedback inverter and beside it. The comparator threshold enters the
        breakpoint budget, CC is a few fF chosen for damping, and node recovery
        enters the settling budget.
-     - Not covered yet. Step 4, comparator cell bench of threshold and Zt at
-       every corner and over 40 samples, then step 7 for rows 3 and 4.
+     - Not covered yet. Step 5, comparator cell bench of threshold and Zt at
+       every corner and over 40 samples, then step 8 for rows 3 and 4.
    * - R2
      - high
      - At ss the copier gm is about three quarters of its 27 C value, and the
@@ -49,10 +50,12 @@ Findings of the design review
        keep-alive current is part of the design, and the regulated copier input
        is the planned remedy. Rows 1, 2, 3 and 5 are budgeted together on one
        copier device, and row 5 is the row at risk if no point closes all four.
-     - Not covered yet. The copier cell bench of step settling at ss for
-       keep-alive currents of 0, 2 and 4 uA, pending as fukara:bench_copier.
-       Then step 2 for the regulated input and step 6 for the settling
-       estimate against ngspice.
+     - Partly covered. The copier cell bench settles IX into 0.16 uA on the
+       extracted copier4 at every corner for keep-alive currents of 0, 2 and
+       4 uA, and at ss takes 35.3, 24.6 and 22.9 ns, which confirms the
+       finding (rows copier_settle_rise_ka0 to _ka4, pending). The settling
+       estimate of predict.py is compared with it in tests/test_copier_bench.py.
+       The regulated input lands in step 3 and row 5 in step 7.
    * - R3
      - high
      - With a 20 uA input at ss, out sits at 0.62 V and leaves only 0.46 V for
@@ -62,10 +65,13 @@ Findings of the design review
      - The sizing keeps copier Vdsat plus cascode Vdsat plus 50 mV within
        0.46 V at ss. This moves the copier to a gm/ID near 12 and raises its
        area, a cost carried by the settling and breakpoint budgets.
-     - Partly covered by tests/test_first_order.py, which compares the
-       headroom sum of the record at ss with an ngspice operating point of the
-       schematic copier4. The sweep of out from 0.54 V to 0.66 V lands with the
-       copier cell bench (fukara:bench_copier), and row 2 at ss in step 5.
+     - Partly covered. The copier cell bench forces out to 0.54, 0.58, 0.62
+       and 0.66 V at 20 uA on the extracted copier4 at every corner. At ss
+       and 0.62 V IX is 0.004 uA from the input, with 45 mV of vds - vdsat on
+       the cascode and 30 mV on the copier device (rows
+       copier_ix_error_out540 to copier_device_margin_out660, all met). vcp
+       comes from an ideal source, so row 2 at ss with the bias cell lands in
+       step 6.
    * - R4
      - high
      - Scaler units at gm/ID 6 have a Vdsat of 0.44 V at 125 C, so a cascoded
@@ -75,7 +81,7 @@ Findings of the design review
      - Scaler units run at a gm/ID of about 10 with about 35 um2 each, which
        costs only area because their gates are static. The cascode bias sink
        is sized to work at 0.3 V.
-     - Not covered yet. Step 3, scaler4 and bias, then step 5 for the dc
+     - Not covered yet. Step 4, scaler4 and bias, then step 6 for the dc
        bench at ss that prints vds minus vdsat of every tap, IY sink and bias
        sink.
    * - R5
@@ -88,8 +94,13 @@ Findings of the design review
      - The total sigma at the third breakpoint is held to 0.110 uA, split into
        0.75 % for the copier pair, 0.4 % for the scaler pair and 0.035 uA for
        the comparator.
-     - Not covered yet. Step 7, predicted sigma of each breakpoint against the
-       40-sample run, with row 3 also scored with other seeds outside CI.
+     - Partly covered for the copier line. The copier cell bench gives a sigma
+       of copy 3 against the input of 0.137 uA over 40 extracted samples at
+       12 uA plus 2 uA of Ika, against the 0.095 uA line (row
+       copier_copy3_sigma, pending). The estimate with the W and L terms gives
+       0.124 uA, and tests/test_copier_bench.py compares it with 40 schematic
+       samples. The predicted sigma of each breakpoint against row 3 lands in
+       step 8, with other seeds scored outside CI.
    * - R6
      - high
      - When a 50 nA sweep point lands inside the steering changeover, the fall
@@ -101,8 +112,8 @@ Findings of the design review
        monotonic test applies only outside jumps. Any rise above IF / 2, or any
        point outside the breakpoint intervals more than IF / 2 from the ideal
        map, fails.
-     - Not covered yet. Step 5, unit tests of the reference model on synthetic
-       sweeps, then step 7 for the two planted faults under signoff.
+     - Not covered yet. Step 6, unit tests of the reference model on synthetic
+       sweeps, then step 8 for the two planted faults under signoff.
    * - R7
      - medium
      - Cutting only the vdd-side gate of a steer cell, or one device of its
@@ -111,7 +122,7 @@ Findings of the design review
      - The patch cuts the wire from both devices of one out-side gate to out,
        so that IY never reaches out. The fault is listed as two named entries,
        lvs and spec:fold_yield.
-     - Not covered yet. Step 7, the fault run, with a check that the patched
+     - Not covered yet. Step 8, the fault run, with a check that the patched
        dc sweep shows two falls.
    * - R8
      - medium
@@ -121,11 +132,10 @@ Findings of the design review
        current, so the budgets that assumed one size or the other disagreed.
      - Every copier output has the size of the copier input, and rows 1, 3
        and 5 are computed on that one device.
-     - Partly covered by tests/test_first_order.py, which uses the
-       equal-sized copier outputs held in the sizing record and compares the
-       first-order copier gate capacitance with an ngspice operating point.
-       The joint table and its comparison with the copier cell bench land in
-       step 2.
+     - Partly covered. The copier cell bench shows the three comparator
+       copies and IX of equal size agreeing within 0.02 uA of the input at
+       every corner. The joint table and its comparison with the copier cell
+       bench land in step 2.
    * - R9
      - medium
      - The chars command as planned wrote NMOS tables at 27 C only. The
@@ -145,7 +155,7 @@ Findings of the design review
        the supply current at ff and 1.2 V. The best trial is then run over 40
        mismatch samples, and a record that misses row 3 or 4 is refused with
        the row named.
-     - Not covered yet. Step 8, a short refinement over a range that includes
+     - Not covered yet. Step 9, a short refinement over a range that includes
        small copier areas, and a case whose best trial breaks row 3 and must
        be refused.
    * - R11
@@ -156,9 +166,12 @@ Findings of the design review
      - The keep-alive current is a budgeted part of the design, with
        (N + 1) Ika in the supply table. The falling stretch may stay out of
        reach for a 1 pF gate, and the analysis is recorded in either case.
-     - Not covered yet. Step 6, step bench at tt and ss printing
-       settle_fall_ns and IX at 8 ns for several keep-alive currents, compared
-       with n UT C / t.
+     - Partly covered. The copier cell bench prints the falling settling and
+       IX 8 ns after the falling edge at every corner for keep-alive currents
+       of 0, 2 and 4 uA. At ss IX is still 6.28 uA after 8 ns with no
+       keep-alive, against 5.03 uA from n UT C / t, and settles in 56.1 ns with
+       2 uA (rows copier_settle_fall_ka0 to copier_ix_fall8_ka4, pending). The
+       folder's step bench lands in step 7.
    * - R12
      - medium
      - Rows 3 and 4 are judged at the typical corner and row 2 leaves out the
@@ -166,7 +179,7 @@ Findings of the design review
        moves every breakpoint without failing any row.
      - The project adds stretch rows for the breakpoint errors of the dc bench
        at every corner.
-     - Not covered yet. Step 5, with the dc bench, after which these rows run
+     - Not covered yet. Step 6, with the dc bench, after which these rows run
        in every signoff run.
    * - R13
      - low
@@ -175,9 +188,9 @@ Findings of the design review
        three times the count first planned.
      - The plan counts 180 simulations and requires an average below about
        35 s for each on 2 cores. Every signoff run reports its time.
-     - Not covered yet. Step 7, when the full signoff run of folder4 with
+     - Not covered yet. Step 8, when the full signoff run of folder4 with
        mismatch samples and planted faults first takes place and reports its
-       time.
+       time. Each closing note states the time of its signoff run.
 
 Cases of the second review
 --------------------------
@@ -185,7 +198,7 @@ Cases of the second review
 The three cases concern parts that are not built yet (scaler4 and bias, the
 comparator and the regulated copier input). Nothing of these cases has been
 simulated yet. Each stays open through the pending row named in the last
-column.
+column, and lands in the step named there.
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +220,7 @@ column.
        the loop starts as soon as IREF lifts the gate line. A vdd ramp bench
        from 0 V is added, including ss at -40 C.
      - Not built yet. Kept open by folder4:spec:startup, a vdd ramp bench
-       from 0 V that includes ss at -40 C.
+       from 0 V that includes ss at -40 C, in steps 4 and 6.
    * - S2
      - high
      - At zero input taps 2 and 3 sink 8 and 12 uA, more than the 7 uA or so
@@ -218,7 +231,8 @@ column.
      - Each comparator node is clamped so that its tap stays saturated over
        the whole input range. The recovery of the scaler gate line is part of
        the row-5 settling budget and of the cell bench of scaler4.
-     - Not built yet. Kept open by folder4:spec:scaler_gate_recovery.
+     - Not built yet. Kept open by folder4:spec:scaler_gate_recovery, in
+       step 4, and by the comparator's node window in step 5.
    * - S3
      - medium
      - The regulated input loop includes the high-impedance iin node, which
@@ -230,5 +244,135 @@ column.
      - The pin table states a source capacitance range for iin. The
        phase-margin and step benches run at both ends of that range, with
        phase margin taken at 0 and 20 uA input.
-     - Not built yet. Kept open by fukara:regulated_input_source_cap. The
-       range of 0 to 0.5 pF is stated in the pin table of doc/folder.rst.
+     - Not built yet. Kept open by fukara:regulated_input_source_cap, in
+       step 3. The range of 0 to 0.5 pF is stated in the pin table of
+       doc/folder.rst.
+
+Findings of the later reviews
+-----------------------------
+
+The changed plan was reviewed twice more, each time by one reviewer with only
+the requirements and the plan, who ran short ngspice checks of the drawn
+copier, of inverters and comparators and of the steering pair. Only R14 and
+the part of R15 that concerns the passive copier touch what is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R14
+     - high
+     - Over 200 samples of the drawn copier4 at tt and 1.08 V, with 14 uA
+       (12 uA plus Ika) in the input, copy 3 has a sigma of 0.122 uA against
+       a copier line of 0.090 uA, because the device runs at gm/ID 14.3 there
+       and not at the 12 of the full-scale calculation. With the scaler and
+       comparator lines the total reaches 0.136 uA, and the mean plus three
+       sigma of 0.51 uA fails row 3.
+     - The budget is taken at 14 uA with the keep-alive sink pair included.
+       The copier devices grow to about 41 um2, the scaler units to about
+       50 um2 and Zt to at least 200 kOhm, for 0.106 uA in all. The gate line
+       grows to about 1.5 pF, and rows 3 and 5 are traded openly in the
+       sizing record.
+     - Partly covered. The copier cell bench gives 0.137 uA over 40 extracted
+       samples at 14 uA (row copier_copy3_sigma, pending), and the estimate
+       gives 0.124 uA, which confirms the finding. The 41 um2 copier lands
+       with the sizing from gm/ID tables in step 2.
+   * - R15
+     - high
+     - At ss the input device has a gm of 219 uS at 22 uA and the gate line
+       0.94 pF. With the input node and the gate line as the only slow nodes
+       the slow pole decays no faster than gG / 2 CG, so 12 ns to 0.8 % needs
+       a gate driver of about 0.75 mS and 40 uA, an 8 uA stage is slower than
+       the passive mirror, and a common-gate input device alone gains
+       nothing. With 50 fF on the pin such a driver keeps only about
+       23 degrees of margin at 20 uA.
+     - The speed comes from a current gain k between a fast, low-impedance
+       node and the gate line, with the slow pole near k gm / CG, the fast
+       node's pole at least three times higher and a gain error of at most
+       0.3 %. The common-gate input device only keeps the source capacitance
+       out of the loop. The supply table carries 16 uA for the stage, and
+       20 uA with 0 pF is named as the expected worst case of phase margin.
+     - Not covered yet. Step 3, the copier study of at least two candidates.
+       The passive copier it must beat settles IX in 24.6 ns at ss with 2 uA
+       of Ika on the copier cell bench.
+   * - R16
+     - high
+     - Comparator 1 at ss, 1.08 V and 125 C carries 16 uA of excess at 20 uA
+       of input. Clamp followers driven by the starved first inverter never
+       reach the rails, so the node rises to 0.74 to 0.96 V, above the
+       window's top of 0.62 V, and at zero input it falls below the tap
+       stack. A PMOS follower with its well at vdd passes only 2 uA.
+     - The clamps are driven from nodes that swing from rail to rail, or
+       biased from the bias cell, never from the first inverter. A PMOS clamp
+       to vss sits in its own NWell tied to its source, and the clamp drive is
+       in the supply table.
+     - Not covered yet. Step 5, the comparator cell bench's node window at
+       every corner and at ss at -40 C, proven on the schematic before
+       layout (fukara:bench_comparator).
+   * - R17
+     - medium
+     - With a 10 uA input the ideal output is 2 uA, exactly IF / 2, so a dead
+       folder with no output sat on the startup row's pass limit, and an
+       output that only passed through the band during the ramp also passed.
+     - The startup bench applies 18 uA (ideal output 6 uA) and requires the
+       mean output over the last 0.5 us within 0.2 uA of 6 uA, with b1 to b3
+       all high.
+     - Not covered yet. Step 6, the startup bench with tests of its figure on
+       a synthetic dead trace and a synthetic late trace, both of which must
+       give 0 (folder4:spec:startup).
+   * - R18
+     - high
+     - Comparator 3 at ss with 200 kOhm of rppd, 3 fF of CC, 50 fF on its
+       node, ideal clamps and a copier edge that settles in 13.9 ns decides
+       only 13.8 ns after the step, because its starved first inverter moves
+       its output slowly. Three comparators with 2 um steering gates and the
+       10 kOhm load settled to 2 % in 19.3 to 21.1 ns, and in 21.9 to 23.6 ns
+       with 270 kOhm.
+     - The comparator's decision is its own line of the row-5 budget. The
+       first inverter's current, RC and the clamps are sized together with
+       rows 1, 3 and 5, and if no split closes them, row 5 is the recorded
+       row at risk.
+     - Not covered yet. Step 5, the comparator study's decision time at ss
+       with the copier's edge and the real node capacitance, then step 7 for
+       row 5 on the extracted folder.
+   * - R19
+     - medium
+     - At tt and 1.08 V with inverters of 0.15/2 um and 0.5/1 um and 200 kOhm
+       of RC, the trip points differ by 5.69 mV over 200 samples and Zt is
+       139.7 kOhm, so the threshold sigma is 0.041 uA against 0.025 uA, and
+       gm RC at ss is 2.24 against 3.
+     - The budget takes 5.7 mV and Zt from the first inverter's gm at tt and
+       1.08 V, which puts RC near 270 kOhm (0.027 uA), traded against R18.
+     - Not covered yet. Step 5, the comparator study's threshold sigma over
+       40 samples and Zt at every corner against the prediction
+       (fukara:predict_comparator).
+   * - R20
+     - medium
+     - A fault that must fail a spec row reruns that row, so three faults
+       rerun 40 samples each and the doubled copier branch five corners,
+       about 125 runs on top of the 85 of the main run. At 35 s a run on
+       2 cores that takes more than 60 minutes.
+     - The plan counts about 210 runs and sets the dc sweeps at a few seconds
+       and the transients well under a minute, measured as soon as folder4
+       exists.
+     - Not covered yet. Step 8, a run on 2 cores before the faults land.
+       Each closing note states the time of its signoff run. .ci/run of
+       commit 3687e53, held to 2 cores, took 60 s, of which 32 s went to the
+       copier cell bench at five corners and its 40 mismatch samples.
+   * - R21
+     - medium
+     - In a DC sweep through breakpoint 3 at ff, -40 C and 1.2 V with 2 um
+       gates, both transmission gates conduct over about 1 nA of input, the
+       comparator and its steer cell rise from 10.1 to 43.0 uA and the output
+       jumps 16 uA, because the second gate led to vdd. A 50 nA grid lands in
+       that window now and then and fails fold_ok.
+     - The second gate leads to a dump node held near the voltage of out,
+       so the overlap moves almost no current.
+     - Not covered yet. Step 5, the steer cell bench, and step 6, a stretch
+       row of the dc bench in 1 nA steps around each breakpoint for the
+       supply current and the rise test.

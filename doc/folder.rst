@@ -18,7 +18,7 @@ Cells
      - State
      - Description
    * - copier4
-     - drawn
+     - drawn, with its cell bench
      - cascoded PMOS mirror with one input and N equal outputs, see
        doc/copier.rst
    * - scaler4
@@ -32,7 +32,8 @@ Cells
      - low-input-impedance current comparator with RC and CC in its feedback
    * - steer
      - not drawn
-     - two transmission gates that send one IY sink to out or to vdd
+     - two transmission gates that send one IY sink to out or to a dump node
+       held near the voltage of out
    * - folder4
      - not drawn
      - the cells above, wired, with guard rings and pins
@@ -48,8 +49,9 @@ Start-up of scaler4 and bias.
    The NMOS cascode bias must be fed from a scaler sink without a cascode. Such
    a sink conducts as soon as IREF lifts the gate line, so the loop between
    scaler4 and bias cannot rest with every cascode off. A bench ramps vdd from
-   0 V with IREF and the input applied, at every corner and at -40 C and
-   125 C, and the row startup requires the output to reach the ideal map.
+   0 V with IREF and an 18 uA input applied, at every corner and at -40 C
+   and 125 C. The row startup requires the mean output over the last 0.5 us
+   to lie within 0.2 uA of the ideal 6 uA, with b1 to b3 all high.
 
 Comparator taps.
    Each comparator node must be clamped so that its scaler tap stays saturated
