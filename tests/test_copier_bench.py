@@ -137,8 +137,9 @@ def test_tail_estimate_against_the_bench(bench, line):
     assert within_miss(predict.falling_tail_ua(line, 8.0), printed["ix_fall8_ka0_ua"])
 
 
-FALL_TO_CUT_OFF = ("listed miss: with no keep-alive IX is still falling at the end of the 200 ns level, so the "
-                   "bench settles against a final value near 0.2 uA while the estimate settles against zero")
+FALL_TO_CUT_OFF = ("listed miss: with no keep-alive IX is still falling at the end of the 200 ns level, "
+                   "so the bench settles against a final value near 0.2 uA while the estimate settles "
+                   "against zero")
 
 
 @pytest.mark.xfail(strict=True, reason=FALL_TO_CUT_OFF)
@@ -147,49 +148,41 @@ def test_fall_from_full_scale_to_cut_off_against_the_bench(bench, line):
     assert within_miss(predict.fall_settling_ns(line, 20.0, 0.0, 0.16), printed["settle_fall_ka0_ns"])
 
 
-def test_post_fails_on_a_missing_step_file(bench, tmp_path):
-    folder, _ = bench
-    for item in folder.iterdir():
-        if item.name != "step_ka4u.txt":
-            shutil.copy(item, tmp_path / item.name)
-    result = post(tmp_path, tmp_path / "copier4.spice")
-    assert result.returncode != 0
-    assert "step_ka4u.txt: no such file" in result.stderr
-    assert "=" not in result.stdout
+def damaged(bench, folder: Path, name: str, change) -> subprocess.CompletedProcess:
+    """Runs the post script on a copy of the bench's run with file `name` changed, or left out for None."""
+    for item in bench[0].iterdir():
+        shutil.copy(item, folder / item.name)
+    target = folder / name
+    if change is None:
+        target.unlink()
+    else:
+        target.write_text(change(target.read_text()))
+    return post(folder, folder / "copier4.spice")
 
 
-def test_post_fails_on_a_garbled_step_file(bench, tmp_path):
-    folder, _ = bench
-    for item in folder.iterdir():
-        shutil.copy(item, tmp_path / item.name)
-    lines = (tmp_path / "step_ka2u.txt").read_text().splitlines()
+def garble_line_11(text: str) -> str:
+    lines = text.splitlines()
     lines[10] = lines[10].replace("e-", "x-", 1)
-    (tmp_path / "step_ka2u.txt").write_text("\n".join(lines) + "\n")
-    result = post(tmp_path, tmp_path / "copier4.spice")
+    return "\n".join(lines) + "\n"
+
+
+def hold_ix(text: str) -> str:
+    rows = (line.split() for line in text.splitlines())
+    return "".join(f"{row[0]} {row[1]} {row[2]} 2e-06\n" for row in rows)
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("step_ka4u.txt", None, "step_ka4u.txt: no such file"),
+    ("step_ka2u.txt", garble_line_11, "step_ka2u.txt:11"),
+    ("step_ka2u.txt", hold_ix, "ix steps by"),
+    ("run.log", lambda text: text.replace("headroom 0.66", "headroom skipped"), "out at 0.66 V"),
+    ("copier4.spice", lambda text: text.replace("vcp", "vbias"), "no device with gate vcp"),
+])
+def test_post_fails_on_a_damaged_run(bench, tmp_path, name, change, message):
+    result = damaged(bench, tmp_path, name, change)
     assert result.returncode != 0
-    assert "step_ka2u.txt:11" in result.stderr
-
-
-def test_post_fails_on_a_dead_copier(bench, tmp_path):
-    folder, _ = bench
-    for item in folder.iterdir():
-        shutil.copy(item, tmp_path / item.name)
-    rows = [line.split() for line in (tmp_path / "step_ka2u.txt").read_text().splitlines()]
-    (tmp_path / "step_ka2u.txt").write_text("".join(f"{row[0]} {row[1]} {row[2]} 2e-06\n" for row in rows))
-    result = post(tmp_path, tmp_path / "copier4.spice")
-    assert result.returncode != 0
-    assert "ix steps by" in result.stderr
-
-
-def test_post_fails_without_a_show_table(bench, tmp_path):
-    folder, _ = bench
-    for item in folder.iterdir():
-        shutil.copy(item, tmp_path / item.name)
-    log = (tmp_path / "run.log").read_text().replace("headroom 0.66", "headroom skipped")
-    (tmp_path / "run.log").write_text(log)
-    result = post(tmp_path, tmp_path / "copier4.spice")
-    assert result.returncode != 0
-    assert "out at 0.66 V" in result.stderr
+    assert message in result.stderr
+    assert "=" not in result.stdout
 
 
 def test_post_fails_without_its_environment(tmp_path):

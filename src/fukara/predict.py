@@ -87,6 +87,25 @@ def _simpson(function, start: float, end: float) -> float:
     return total * step / 3
 
 
+def _gate_line_ns(line: GateLine, start_ua: float, final_ua: float, band_ua: float) -> float:
+    cap = line.cap_ff * 1e-15
+    sense = 1 if final_ua > start_ua else -1
+
+    # over log I while far from the end, over log |I_final - I| near it, so neither end is singular
+    def far(x):
+        current = math.exp(x)
+        return cap / (line.gm_id_at(current) * abs(final_ua - current) * 1e-6)
+
+    def near(y):
+        current = final_ua - sense * math.exp(y)
+        return cap / (line.gm_id_at(current) * current * 1e-6)
+
+    middle = (start_ua + final_ua) / 2
+    total = _simpson(near, math.log(band_ua), math.log(abs(final_ua - middle)))
+    total += _simpson(far, *sorted((math.log(start_ua), math.log(middle))))
+    return 1e9 * total
+
+
 def rise_settling_ns(line: GateLine, start_ua: float, final_ua: float, band_ua: float) -> float:
     """Time for a diode-connected mirror to rise from start_ua to within band_ua of final_ua.
 
@@ -97,22 +116,7 @@ def rise_settling_ns(line: GateLine, start_ua: float, final_ua: float, band_ua: 
     _positive("band_ua", band_ua)
     if final_ua - band_ua <= start_ua:
         raise PredictError(f"final_ua: {final_ua:g} must lie more than band_ua above start_ua {start_ua:g}")
-    cap = line.cap_ff * 1e-15
-
-    # over log I while far from the end, over log (I_final - I) near it, so neither end is singular
-    def far(x):
-        current = math.exp(x)
-        return cap / (line.gm_id_at(current) * (final_ua - current) * 1e-6)
-
-    def near(y):
-        current = final_ua - math.exp(y)
-        return cap / (line.gm_id_at(current) * current * 1e-6)
-
-    middle = max(start_ua, final_ua / 2)
-    total = _simpson(near, math.log(band_ua), math.log(final_ua - middle))
-    if start_ua < middle:
-        total += _simpson(far, math.log(start_ua), math.log(middle))
-    return 1e9 * total
+    return _gate_line_ns(line, start_ua, final_ua, band_ua)
 
 
 def fall_settling_ns(line: GateLine, start_ua: float, final_ua: float, band_ua: float) -> float:
@@ -125,20 +129,7 @@ def fall_settling_ns(line: GateLine, start_ua: float, final_ua: float, band_ua: 
         raise PredictError(f"final_ua: must not be negative, not {final_ua:g}")
     if start_ua <= final_ua + band_ua:
         raise PredictError(f"start_ua: {start_ua:g} must lie more than band_ua above final_ua {final_ua:g}")
-    cap = line.cap_ff * 1e-15
-
-    def far(x):
-        current = math.exp(x)
-        return cap / (line.gm_id_at(current) * (current - final_ua) * 1e-6)
-
-    def near(y):
-        current = final_ua + math.exp(y)
-        return cap / (line.gm_id_at(current) * current * 1e-6)
-
-    middle = (start_ua + final_ua) / 2
-    total = _simpson(near, math.log(band_ua), math.log(middle - final_ua))
-    total += _simpson(far, math.log(middle), math.log(start_ua))
-    return 1e9 * total
+    return _gate_line_ns(line, start_ua, final_ua, band_ua)
 
 
 def falling_tail_ua(line: GateLine, time_ns: float) -> float:
