@@ -163,6 +163,11 @@ def test_show_garbled(old, new, message):
         measure.show_sections(SHOW.replace(old, new, 1), "headroom")
 
 
+def test_show_repeated_section():
+    with pytest.raises(measure.MeasureError, match="a second table for headroom 0.54"):
+        measure.show_sections(SHOW.replace("headroom 0.58", "headroom 0.54"), "headroom")
+
+
 def test_subckt_mos():
     devices = measure.subckt_mos(NETLIST, "copier4")
     assert sorted(devices) == ["x62", "x63", "x64", "x65"]

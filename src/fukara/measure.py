@@ -76,7 +76,7 @@ def crossing(time: list[float], values: list[float], level: float, after: float,
     raise MeasureError(f"no {sense} crossing of {level:g} after {after:g}")
 
 
-def _interpolate(time: list[float], values: list[float], at: float) -> float:
+def value_at(time: list[float], values: list[float], at: float) -> float:
     if not time[0] <= at <= time[-1]:
         raise MeasureError(f"time {at:g} lies outside the trace, {time[0]:g} to {time[-1]:g}")
     for i in range(len(time) - 1):
@@ -86,18 +86,16 @@ def _interpolate(time: list[float], values: list[float], at: float) -> float:
     return values[-1]
 
 
-def value_at(time: list[float], values: list[float], at: float) -> float:
-    return _interpolate(time, values, at)
+def _span(time: list[float], values: list[float], start: float, end: float) -> list[tuple[float, float]]:
+    inside = [(t, v) for t, v in zip(time, values) if start < t < end]
+    return [(start, value_at(time, values, start))] + inside + [(end, value_at(time, values, end))]
 
 
 def final_value(time: list[float], values: list[float], end: float, window: float) -> float:
     """Time-weighted mean of the values over the window that ends at `end`."""
     if window <= 0:
         raise MeasureError(f"window: must be positive, not {window:g}")
-    start = end - window
-    points = [(start, _interpolate(time, values, start))]
-    points += [(t, v) for t, v in zip(time, values) if start < t < end]
-    points.append((end, _interpolate(time, values, end)))
+    points = _span(time, values, end - window, end)
     area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
     return area / window
 
@@ -113,8 +111,7 @@ def settling_time(time: list[float], values: list[float], start: float, end: flo
     if not time[0] <= start < end <= time[-1]:
         raise MeasureError(f"the level {start:g} to {end:g} does not lie inside the trace")
     final = final_value(time, values, end, window)
-    inside = [(t, v) for t, v in zip(time, values) if start < t < end]
-    points = [(start, _interpolate(time, values, start))] + inside + [(end, _interpolate(time, values, end))]
+    points = _span(time, values, start, end)
     if abs(points[-1][1] - final) > band:
         return end - start
     for (t0, v0), (t1, v1) in zip(reversed(points[:-1]), reversed(points[1:])):
@@ -134,7 +131,9 @@ def show_sections(log: str, marker: str) -> dict[str, dict[str, dict[str, float]
     for number, line in enumerate(log.splitlines(), 1):
         fields = line.split()
         if len(fields) == 2 and fields[0] == marker:
-            current = sections.setdefault(fields[1], {})
+            if fields[1] in sections:
+                raise MeasureError(f"log line {number}: a second table for {marker} {fields[1]}")
+            current = sections[fields[1]] = {}
             names = []
             continue
         if current is None:
