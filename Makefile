@@ -1,9 +1,11 @@
 PYTHON ?= python3.11
 VENV := .venv
-FUKARA := $(VENV)/bin/fukara
+# this tree's sources first, as in a copy of the project the editable install still points at the original
+FUKARA := PYTHONPATH=$(CURDIR)/src$${PYTHONPATH:+:$$PYTHONPATH} $(VENV)/bin/fukara
 RECORD := designs/folder4/sized.json
+RING_CELLS := copier4
 
-.PHONY: all install views netlists signoff test clean
+.PHONY: all install views netlists rings signoff test first-order clean
 
 all: signoff
 
@@ -21,11 +23,17 @@ views: install
 netlists: install
 	$(FUKARA) build folder $(RECORD) --cells cells --build build/folder4
 
+rings: views
+	$(FUKARA) rings $(RING_CELLS:%=build/folder4/%.gds)
+
 signoff: views
 	signoff run signoff/folder4.toml
 
 test: install
 	$(VENV)/bin/pytest -q
+
+first-order: install
+	$(VENV)/bin/pytest -q -rP tests/test_first_order.py::test_quoted_figures tests/test_copier_bench.py::test_quoted_estimates
 
 clean:
 	rm -rf build

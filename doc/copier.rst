@@ -82,9 +82,10 @@ The largest copier current is the full-scale input of (N + 1) IF = 20 uA plus
 Ika, which is 22 uA. The headroom of the IX stack at ss sets the copier's
 gm/ID, and the area budget sets its gate area.
 
-An ngspice sweep of sg13_lv_pmos at tt (tests/cases/pmos_gm_id.sp, run by
-tests/test_first_order.py at commit f215c43) gives the drain current per
-square at the two targets.
+An ngspice sweep of sg13_lv_pmos at tt (tests/cases/pmos_gm_id.sp) gives the
+drain current per square at the two targets. ``make first-order`` runs it and
+prints every figure of this section and the next, and the figures shown are
+from its run.
 
 .. list-table:: Current per square of sg13_lv_pmos at tt, 27 C
    :header-rows: 1
@@ -103,7 +104,9 @@ The copier therefore needs 22 / 0.852 = 25.8 squares, and the cascode needs
 22 / 0.453 = 48.6 squares. With the budget's 25 um2 of gate, the copier device
 is 25 um by 1 um (25 squares). The cascode is 25 um by 0.5 um (50 squares).
 
-Vdsat is estimated as 2 / (gm/ID). The architecture's budget takes gm/ID at ss
+The gate capacitance per gate area, 7.0 fF/um2, is Cgg over W L of one
+sg13_lv_pmos of 25 um by 1 um, diode-connected at 22 uA at tt, which is
+6.99 fF/um2 (tests/cases/pmos_cgg.sp). Vdsat is estimated as 2 / (gm/ID). The architecture's budget takes gm/ID at ss
 and 125 C as 0.8 of its value at tt for the same current, so the copier's
 gm/ID falls to 9.6 and the cascode's to 12.
 
@@ -115,8 +118,8 @@ gm/ID falls to 9.6 and the cascode's to 12.
      - Equation
      - Value
    * - gate capacitance of the copier node
-     - (N + 1) x 25 um2 x 7.5 fF/um2
-     - 937.5 fF
+     - (N + 1) x 25 um2 x 7.0 fF/um2
+     - 875 fF
    * - copier Vdsat at ss
      - 2 / (0.8 x 12)
      - 208.3 mV
@@ -138,8 +141,8 @@ cells/copier4.spice (tests/cases/copier4_op.sp) with 22 uA drawn from iin, ix
 held at 0.62 V, the comparator outputs at vdd / 2 and vcp at vdd - 0.72 V from
 an ideal source. It fails when a first-order figure is more than 25 % away from
 ngspice, so a factor of 2 in either direction is caught. The figures below are
-from its run at commit f215c43. The gate capacitance is the sum of Cgg of the
-20 mirror units.
+from the same run of ``make first-order``. The gate capacitance is the sum of
+Cgg of the 20 mirror units.
 
 .. list-table:: First order against the operating point of the schematic
    :header-rows: 1
@@ -152,14 +155,14 @@ from its run at commit f215c43. The gate capacitance is the sum of Cgg of the
      - Difference
    * - gate capacitance of the copier node
      - tt
-     - 937.5 fF
+     - 875 fF
      - 888 fF
-     - +5.6 %
+     - -1.5 %
    * - copier Vdsat
      - ss
      - 208.3 mV
      - 203.5 mV
-     - +2.4 %
+     - +2.3 %
    * - cascode Vdsat
      - ss
      - 166.7 mV
@@ -200,6 +203,18 @@ Pins are labelled on Metal2 (iin, icp1 to icp3 and ix), on Metal1 (vcp) and on
 the ring's Metal1 (vdd). The signoff run at commit f215c43 passed drc, lvs and
 pex on copier4 and gave copier4.area_um2 = 801 um2, against the 10000 um2 of
 the whole folder.
+
+tests/test_layout.py reads the GDS that fukara build writes and extracts its
+transistors with KLayout, naming each inner node after the output pin of the
+cascode it feeds. From the drawing it requires that every mirror device holds
+the same number of fingers with its centroid within 5 nm of the centre of the
+array and of each row, that every row begins and ends with a device whose
+gate, source and drain are on vdd and holds no other such device, and that the
+devices, their nets and their sizes match the sizing record. Two planted
+drawings must fail the centroid check, one with two neighbouring units of the
+first row exchanged and one with the units grouped by device
+(tests/faults/swapped_units.patch and tests/faults/grouped_drains.patch,
+applied by the test to a copy of the sources).
 
 Cell bench
 ----------
@@ -559,12 +574,14 @@ copier.
   adds (gm/ID A_VT)^2 / WL, A_beta^2 / WL and the W and L terms of its
   instances, where every finger is an instance of its own once extracted.
 
-The inputs are the first-order gate line of 937.5 fF from the sizing record,
-gm/ID of the input device of 9.62 at 22 uA at ss and 14.07 at 14 uA at tt and
-1.08 V (ngspice operating points of the schematic, tests/cases/copier4_op.sp),
+The inputs are the first-order gate line of 875 fF from the sizing record,
+gm/ID of the input device of 9.62 at 22 uA at ss (tests/cases/copier4_op.sp)
+and 14.06 at 14 uA at tt and 1.08 V (tests/cases/copier4_mismatch.sp), both
+ngspice operating points of the schematic,
 and a slope factor n of 1.25 (gm/ID at 10 nA gives 1.23 at tt and 1.26 at ss,
 tests/cases/pmos_slope.sp). The off current of the copier at ss is 5.1 nA, the
-first point of the step without keep-alive.
+first point of the step without keep-alive. ``make first-order`` prints the
+estimates, and those below are from its run.
 
 .. list-table:: Estimates against the bench at ss, bench figures from the signoff run of commit 3687e53
    :header-rows: 1
@@ -576,39 +593,39 @@ first point of the step without keep-alive.
      - Ratio
      - State
    * - rise settling, Ika 2 uA
-     - 27.1 ns
+     - 25.3 ns
      - 24.6 ns
-     - 1.10
+     - 1.03
      - within 1.5
    * - rise settling, Ika 4 uA
-     - 24.4 ns
+     - 22.8 ns
      - 22.9 ns
-     - 1.07
+     - 0.99
      - within 1.5
    * - rise settling from cut-off, no Ika
-     - 41.0 ns
+     - 38.2 ns
      - 35.3 ns
-     - 1.16
+     - 1.08
      - within 1.5
    * - fall settling, Ika 2 uA
-     - 70.7 ns
+     - 66.0 ns
      - 56.1 ns
-     - 1.26
+     - 1.18
      - within 1.5
    * - fall settling, Ika 4 uA
-     - 49.2 ns
+     - 46.0 ns
      - 40.1 ns
-     - 1.23
+     - 1.15
      - within 1.5
    * - IX 8 ns after the falling edge, no Ika, n UT C / t
-     - 5.03 uA
+     - 4.69 uA
      - 6.28 uA
-     - 0.80
+     - 0.75
      - within 1.5
    * - fall settling, no Ika
-     - 272.8 ns
+     - 254.6 ns
      - 105.8 ns
-     - 2.58
+     - 2.41
      - listed miss
    * - sigma of copy 3 at 14 uA, tt and 1.08 V, 40 samples
      - 0.888 %
@@ -616,14 +633,14 @@ first point of the step without keep-alive.
      - 0.91
      - within 1.5
 
-The settling estimates run 7 % to 26 % long because they take the gate line at
-its first-order 937.5 fF, while the gate capacitance of the 20 copier units at
+The settling estimates run up to 18 % long because they take the gate line at
+its first-order 875 fF, while the gate capacitance of the 20 copier units at
 ss falls from 846 fF at 22 uA to 481 fF at 2 uA. The falling step spends most
-of its time at low current, so it is hit hardest. The tail at 8 ns is 20 %
+of its time at low current, so it is hit hardest. The tail at 8 ns is 25 %
 short because IX is still near 6 uA there, in moderate inversion, where gm/ID
 lies below the 1 / (n UT) of the tail formula. The sigma of 40 extracted
 samples scatters by about 11 % around its true value, and 40 samples of the
-schematic in tests/test_copier_bench.py give 0.889 % against the estimate's
+schematic in tests/test_copier_bench.py give 0.887 % against the estimate's
 0.888 %.
 
 tests/test_copier_bench.py repeats every comparison of this table against the
@@ -656,10 +673,10 @@ rows 3 and 5 together at ss.
   with the 41 um2 of the breakpoint budget.
 - Row 5. IX settles in 24.6 ns at ss with 2 uA of Ika against its share of
   14 ns, 10.6 ns short (8.9 ns with 4 uA). At 41 um2 a device the gate line
-  grows to about 1.54 pF and gm/ID at 22 uA rises to about 11.5 (the EKV
+  grows to about 1.44 pF and gm/ID at 22 uA rises to about 11.5 (the EKV
   interpolation with the inversion coefficient scaled by 25 / 41). The
-  estimate then gives 38.0 ns, about 35 ns after the ratio of the table above,
-  which is 21 ns short. The regulated input must
+  estimate then gives 35.5 ns, about 34.5 ns after the ratio of the table
+  above, which is about 20 ns short. The regulated input must
   therefore make IX about 2.5 times faster at ss than the passive copier of
   41 um2 devices.
 - The falling stretch. IX settles in 56.1 ns at ss with 2 uA of Ika against

@@ -4,9 +4,9 @@ Design review
 This is the project's own table of the findings of the design review of the
 folder plan (R1 to R13), of the cases of the second review (S1 to S3) and of
 the later reviews of the changed plan (R14 to R21), with the run that covers
-each. Step numbers in the last column refer to the list in fukara
-architecture, section Order of work, and name the step in which the cover will
-land.
+each. Where a cover is still to come, the last column names the step of the
+order of work in fukara architecture (section Order of work) in which it will
+land, by a short form of that step's title.
 
 In this release only the copier cell copier4 is built. It comes with its sizing
 record, a netlist writer, a layout generator, signoff DRC, LVS and extraction
@@ -38,8 +38,9 @@ Findings of the design review
        the feedback inverter and beside it. The comparator threshold enters the
        breakpoint budget, CC is a few fF chosen for damping, and node recovery
        enters the settling budget.
-     - Not covered yet. Step 5, comparator cell bench of threshold and Zt at
-       every corner and over 40 samples, then step 8 for rows 3 and 4.
+     - Not covered yet. The comparator and steer step, with the comparator cell
+       bench of threshold and Zt at every corner and over 40 samples, then the
+       mismatch rows and faults step for rows 3 and 4.
    * - R2
      - high
      - At ss the copier gm is about three quarters of its 27 C value, and the
@@ -55,7 +56,8 @@ Findings of the design review
        4 uA, and at ss takes 35.3, 24.6 and 22.9 ns, which confirms the
        finding (rows copier_settle_rise_ka0 to _ka4, pending). The settling
        estimate of predict.py is compared with it in tests/test_copier_bench.py.
-       The regulated input lands in step 3 and row 5 in step 7.
+       The regulated input lands in the regulated copier input step and row 5
+       in the step and sine benches step.
    * - R3
      - high
      - With a 20 uA input at ss, out sits at 0.62 V and leaves only 0.46 V for
@@ -71,7 +73,7 @@ Findings of the design review
        the cascode and 30 mV on the copier device (rows
        copier_ix_error_out540 to copier_device_margin_out660, all met). vcp
        comes from an ideal source, so row 2 at ss with the bias cell lands in
-       step 6.
+       the folder4 assembly step.
    * - R4
      - high
      - Scaler units at gm/ID 6 have a Vdsat of 0.44 V at 125 C, so a cascoded
@@ -81,8 +83,8 @@ Findings of the design review
      - Scaler units run at a gm/ID of about 10 with about 35 um2 each, which
        costs only area because their gates are static. The cascode bias sink
        is sized to work at 0.3 V.
-     - Not covered yet. Step 4, scaler4 and bias, then step 6 for the dc
-       bench at ss that prints vds minus vdsat of every tap, IY sink and bias
+     - Not covered yet. The scaler4 and bias step, then the folder4 assembly
+       step for the dc bench at ss that prints vds minus vdsat of every tap, IY sink and bias
        sink.
    * - R5
      - high
@@ -100,7 +102,7 @@ Findings of the design review
        copier_copy3_sigma, pending). The estimate with the W and L terms gives
        0.124 uA, and tests/test_copier_bench.py compares it with 40 schematic
        samples. The predicted sigma of each breakpoint against row 3 lands in
-       step 8, with other seeds scored outside CI.
+       the mismatch rows and faults step, with other seeds scored outside CI.
    * - R6
      - high
      - When a 50 nA sweep point lands inside the steering changeover, the fall
@@ -112,8 +114,9 @@ Findings of the design review
        monotonic test applies only outside jumps. Any rise above IF / 2, or any
        point outside the breakpoint intervals more than IF / 2 from the ideal
        map, fails.
-     - Not covered yet. Step 6, unit tests of the reference model on synthetic
-       sweeps, then step 8 for the two planted faults under signoff.
+     - Not covered yet. The folder4 assembly step, with unit tests of the
+       reference model on synthetic sweeps, then the mismatch rows and faults
+       step for the two planted faults under signoff.
    * - R7
      - medium
      - Cutting only the vdd-side gate of a steer cell, or one device of its
@@ -122,8 +125,8 @@ Findings of the design review
      - The patch cuts the wire from both devices of one out-side gate to out,
        so that IY never reaches out. The fault is listed as two named entries,
        lvs and spec:fold_yield.
-     - Not covered yet. Step 8, the fault run, with a check that the patched
-       dc sweep shows two falls.
+     - Not covered yet. The mismatch rows and faults step, with a check that
+       the patched dc sweep shows two falls.
    * - R8
      - medium
      - Comparator copies at half size reduce the copier gate capacitance but
@@ -135,7 +138,7 @@ Findings of the design review
      - Partly covered. The copier cell bench shows the three comparator
        copies and IX of equal size agreeing within 0.02 uA of the input at
        every corner. The joint table and its comparison with the copier cell
-       bench land in step 2.
+       bench land in the chars and sizing step.
    * - R9
      - medium
      - The chars command as planned wrote NMOS tables at 27 C only. The
@@ -144,8 +147,8 @@ Findings of the design review
      - chars writes tables for both devices by default, each at the
        temperature and supply of the locked corner of its process. size
        refuses to start when a table is missing and names that table.
-     - Not covered yet. Step 2, a test in which size receives only the NMOS
-       table and must stop with a message naming sg13_lv_pmos.
+     - Not covered yet. The chars and sizing step, with a test in which size
+       receives only the NMOS table and must stop with a message naming sg13_lv_pmos.
    * - R10
      - medium
      - Halving the copier devices speeds up settling at ss without changing
@@ -155,8 +158,8 @@ Findings of the design review
        the supply current at ff and 1.2 V. The best trial is then run over 40
        mismatch samples, and a record that misses row 3 or 4 is refused with
        the row named.
-     - Not covered yet. Step 9, a short refinement over a range that includes
-       small copier areas, and a case whose best trial breaks row 3 and must
+     - Not covered yet. The Optuna and verify step, with a short refinement
+       over a range that includes small copier areas, and a case whose best trial breaks row 3 and must
        be refused.
    * - R11
      - medium
@@ -169,9 +172,9 @@ Findings of the design review
      - Partly covered. The copier cell bench prints the falling settling and
        IX 8 ns after the falling edge at every corner for keep-alive currents
        of 0, 2 and 4 uA. At ss IX is still 6.28 uA after 8 ns with no
-       keep-alive, against 5.03 uA from n UT C / t, and settles in 56.1 ns with
+       keep-alive, against 4.69 uA from n UT C / t, and settles in 56.1 ns with
        2 uA (rows copier_settle_fall_ka0 to copier_ix_fall8_ka4, pending). The
-       folder's step bench lands in step 7.
+       folder's step bench lands in the step and sine benches step.
    * - R12
      - medium
      - Rows 3 and 4 are judged at the typical corner and row 2 leaves out the
@@ -179,8 +182,8 @@ Findings of the design review
        moves every breakpoint without failing any row.
      - The project adds stretch rows for the breakpoint errors of the dc bench
        at every corner.
-     - Not covered yet. Step 6, with the dc bench, after which these rows run
-       in every signoff run.
+     - Not covered yet. The folder4 assembly step, with the dc bench, after
+       which these rows run in every signoff run.
    * - R13
      - low
      - Five corners, the supply row at 1.2 V, 40 mismatch samples, the corner
@@ -188,8 +191,8 @@ Findings of the design review
        three times the count first planned.
      - The plan counts 180 simulations and requires an average below about
        35 s for each on 2 cores. Every signoff run reports its time.
-     - Not covered yet. Step 8, when the full signoff run of folder4 with
-       mismatch samples and planted faults first takes place and reports its
+     - Not covered yet. The mismatch rows and faults step, when the full
+       signoff run of folder4 with mismatch samples and planted faults first takes place and reports its
        time. Each closing note states the time of its signoff run.
 
 Cases of the second review
@@ -220,7 +223,8 @@ column, and lands in the step named there.
        the loop starts as soon as IREF lifts the gate line. A vdd ramp bench
        from 0 V is added, including ss at -40 C.
      - Not built yet. Kept open by folder4:spec:startup, a vdd ramp bench
-       from 0 V that includes ss at -40 C, in steps 4 and 6.
+       from 0 V that includes ss at -40 C, in the scaler4 and bias step and the
+       folder4 assembly step.
    * - S2
      - high
      - At zero input taps 2 and 3 sink 8 and 12 uA, more than the 7 uA or so
@@ -232,7 +236,8 @@ column, and lands in the step named there.
        the whole input range. The recovery of the scaler gate line is part of
        the row-5 settling budget and of the cell bench of scaler4.
      - Not built yet. Kept open by folder4:spec:scaler_gate_recovery, in
-       step 4, and by the comparator's node window in step 5.
+       the scaler4 and bias step, and by the comparator's node window in the
+       comparator and steer step.
    * - S3
      - medium
      - The regulated input loop includes the high-impedance iin node, which
@@ -245,7 +250,7 @@ column, and lands in the step named there.
        phase-margin and step benches run at both ends of that range, with
        phase margin taken at 0 and 20 uA input.
      - Not built yet. Kept open by fukara:regulated_input_source_cap, in
-       step 3. The range of 0 to 0.5 pF is stated in the pin table of
+       the regulated copier input step. The range of 0 to 0.5 pF is stated in the pin table of
        doc/folder.rst.
 
 Findings of the later reviews
@@ -281,7 +286,7 @@ the part of R15 that concerns the passive copier touch what is built.
      - Partly covered. The copier cell bench gives 0.137 uA over 40 extracted
        samples at 14 uA (row copier_copy3_sigma, pending), and the estimate
        gives 0.124 uA, which confirms the finding. The 41 um2 copier lands
-       with the sizing from gm/ID tables in step 2.
+       with the sizing from gm/ID tables in the chars and sizing step.
    * - R15
      - high
      - At ss the input device has a gm of 219 uS at 22 uA and the gate line
@@ -297,7 +302,8 @@ the part of R15 that concerns the passive copier touch what is built.
        0.3 %. The common-gate input device only keeps the source capacitance
        out of the loop. The supply table carries 16 uA for the stage, and
        20 uA with 0 pF is named as the expected worst case of phase margin.
-     - Not covered yet. Step 3, the copier study of at least two candidates.
+     - Not covered yet. The regulated copier input step, with the copier
+       study of at least two candidates.
        The passive copier it must beat settles IX in 24.6 ns at ss with 2 uA
        of Ika on the copier cell bench.
    * - R16
@@ -311,7 +317,8 @@ the part of R15 that concerns the passive copier touch what is built.
        biased from the bias cell, never from the first inverter. A PMOS clamp
        to vss sits in its own NWell tied to its source, and the clamp drive is
        in the supply table.
-     - Not covered yet. Step 5, the comparator cell bench's node window at
+     - Not covered yet. The comparator and steer step, with the comparator
+       cell bench's node window at
        every corner and at ss at -40 C, proven on the schematic before
        layout (fukara:bench_comparator).
    * - R17
@@ -322,7 +329,8 @@ the part of R15 that concerns the passive copier touch what is built.
      - The startup bench applies 18 uA (ideal output 6 uA) and requires the
        mean output over the last 0.5 us within 0.2 uA of 6 uA, with b1 to b3
        all high.
-     - Not covered yet. Step 6, the startup bench with tests of its figure on
+     - Not covered yet. The folder4 assembly step, with the startup bench and
+       tests of its figure on
        a synthetic dead trace and a synthetic late trace, both of which must
        give 0 (folder4:spec:startup).
    * - R18
@@ -337,9 +345,10 @@ the part of R15 that concerns the passive copier touch what is built.
        first inverter's current, RC and the clamps are sized together with
        rows 1, 3 and 5, and if no split closes them, row 5 is the recorded
        row at risk.
-     - Not covered yet. Step 5, the comparator study's decision time at ss
-       with the copier's edge and the real node capacitance, then step 7 for
-       row 5 on the extracted folder.
+     - Not covered yet. The comparator and steer step, with the comparator
+       study's decision time at ss with the copier's edge and the real node
+       capacitance, then the step and sine benches step for row 5 on the
+       extracted folder.
    * - R19
      - medium
      - At tt and 1.08 V with inverters of 0.15/2 um and 0.5/1 um and 200 kOhm
@@ -348,7 +357,8 @@ the part of R15 that concerns the passive copier touch what is built.
        gm RC at ss is 2.24 against 3.
      - The budget takes 5.7 mV and Zt from the first inverter's gm at tt and
        1.08 V, which puts RC near 270 kOhm (0.027 uA), traded against R18.
-     - Not covered yet. Step 5, the comparator study's threshold sigma over
+     - Not covered yet. The comparator and steer step, with the comparator
+       study's threshold sigma over
        40 samples and Zt at every corner against the prediction
        (fukara:predict_comparator).
    * - R20
@@ -360,7 +370,8 @@ the part of R15 that concerns the passive copier touch what is built.
      - The plan counts about 210 runs and sets the dc sweeps at a few seconds
        and the transients well under a minute, measured as soon as folder4
        exists.
-     - Not covered yet. Step 8, a run on 2 cores before the faults land.
+     - Not covered yet. The mismatch rows and faults step, with a run on
+       2 cores before the faults land.
        Each closing note states the time of its signoff run. .ci/run of
        commit 3687e53, held to 2 cores, took 60 s, of which 32 s went to the
        copier cell bench at five corners and its 40 mismatch samples.
@@ -373,6 +384,6 @@ the part of R15 that concerns the passive copier touch what is built.
        that window now and then and fails fold_ok.
      - The second gate leads to a dump node held near the voltage of out,
        so the overlap moves almost no current.
-     - Not covered yet. Step 5, the steer cell bench, and step 6, a stretch
-       row of the dc bench in 1 nA steps around each breakpoint for the
+     - Not covered yet. The comparator and steer step, with the steer cell
+       bench, and the folder4 assembly step, with a stretch row of the dc bench in 1 nA steps around each breakpoint for the
        supply current and the rise test.

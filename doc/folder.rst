@@ -38,6 +38,32 @@ Cells
      - not drawn
      - the cells above, wired, with guard rings and pins
 
+Guard rings
+-----------
+
+Every transistor of a cell lies inside a closed guard ring of the tap type of
+its well, ntap in the NWell around PMOS devices and ptap outside it around NMOS
+devices. The ring is continuous on Activ, Cont and Metal1 and is tied to the
+cell's supply pin, vdd for ntap and vss for ptap.
+
+The guard-ring rule (src/fukara/rings.py, run as ``fukara rings GDS...`` or
+``make rings``) checks this on the GDS that fukara build writes for every
+drawn cell, and .ci/run runs it after the build. It reads only the drawn
+shapes. A ring is closed when its merged tap polygon has a hole that contains
+the gates. The contacts are followed around the ring, and no two neighbouring
+contacts may lie more than 1 um apart. The ring's net is traced through Cont,
+Metal1, Via1 and Metal2 to the pin labels of the cell. The rule prints one line
+for each cell and fails, naming the cell and the break with its layer and its
+position in um, on an open ring, a missing ring, a ring of the wrong tap type,
+a side without contacts, a ring not tied to its supply, or a missing or
+unreadable GDS.
+
+On copier4 it prints a closed ntap ring around 66 PMOS gates, tied to vdd,
+with contacts at most 0.64 um apart (at the ring's right-hand corners).
+signoff/folder4.toml plants the fault guard_ring_cut, a 2 um gap in the left
+side of copier4's ring (tests/faults/guard_ring_cut.patch applied to a copy of
+the layout generator), which the rule must report as open on Activ.
+
 Rules for the cells not yet drawn
 ---------------------------------
 

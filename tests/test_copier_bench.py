@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from doctables import list_table, quantity
 from fukara import kit, measure, predict, record, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -192,9 +193,65 @@ def test_post_fails_without_its_environment(tmp_path):
     assert "SIGNOFF_DIR is not set" in result.stderr
 
 
-def test_pair_sigma_against_mismatch_samples(tmp_path, cell):
+@pytest.fixture(scope="module")
+def samples(tmp_path_factory, cell):
     deck = (ROOT / "tests/cases/copier4_mismatch.sp").read_text()
-    samples = spice.run(deck, tmp_path, kit.CORNERS["tt"], cell, vdd=1.08, mismatch=True)
+    return spice.run(deck, tmp_path_factory.mktemp("copier_mismatch"), kit.CORNERS["tt"], cell, vdd=1.08,
+                     mismatch=True)
+
+
+def pair_sigma_pct(samples):
     copier = record.load(ROOT / "designs/folder4/sized.json").groups["copier"]
     device = (copier, samples["gm_id_input"])
-    assert within_miss(predict.pair_sigma_pct(device, device), samples["copy3_sigma_pct"])
+    return predict.pair_sigma_pct(device, device)
+
+
+def test_pair_sigma_against_mismatch_samples(samples):
+    assert within_miss(pair_sigma_pct(samples), samples["copy3_sigma_pct"])
+
+
+@pytest.fixture(scope="module")
+def estimates(bench, line, samples):
+    folder, _ = bench
+    off_ua = 1e6 * measure.read_wrdata(folder / "step_ka0.txt", 2).columns[1][0]
+    return {
+        "rise settling, Ika 2 uA": predict.rise_settling_ns(line, 2.0, 22.0, 0.16),
+        "rise settling, Ika 4 uA": predict.rise_settling_ns(line, 4.0, 24.0, 0.16),
+        "rise settling from cut-off, no Ika": predict.rise_settling_ns(line, off_ua, 20.0, 0.16),
+        "fall settling, Ika 2 uA": predict.fall_settling_ns(line, 22.0, 2.0, 0.16),
+        "fall settling, Ika 4 uA": predict.fall_settling_ns(line, 24.0, 4.0, 0.16),
+        "IX 8 ns after the falling edge, no Ika, n UT C / t": predict.falling_tail_ua(line, 8.0),
+        "fall settling, no Ika": predict.fall_settling_ns(line, 20.0, 0.0, 0.16),
+        "sigma of copy 3 at 14 uA, tt and 1.08 V, 40 samples": pair_sigma_pct(samples),
+    }
+
+
+def test_doc_estimates_are_this_run(estimates):
+    title = "Estimates against the bench at ss, bench figures from the signoff run of commit 3687e53"
+    header, *rows = list_table(ROOT / "doc/copier.rst", title)
+    assert header == ["Figure", "Estimate", "Bench", "Ratio", "State"]
+    assert [row[0] for row in rows] == list(estimates)
+    for figure, estimate, bench_cell, ratio, state in rows:
+        number, half_digit = quantity(estimate)
+        assert abs(number - estimates[figure]) <= half_digit * 1.001, figure
+        shown_ratio, half_ratio = quantity(ratio)
+        assert abs(shown_ratio - estimates[figure] / quantity(bench_cell)[0]) <= half_ratio * 1.001 + 0.002, figure
+        assert state == ("within 1.5" if 1 / MISS <= shown_ratio <= MISS else "listed miss"), figure
+
+
+def test_quoted_estimates(bench, line, estimates, operating_point, samples):
+    """Prints the estimates and their inputs; make first-order shows them."""
+    _, printed = bench
+    print(f"gate line {predict.copier_gate_cap_ff(record.load(ROOT / 'designs/folder4/sized.json')):g} fF, "
+          f"gm/ID of the input at 22 uA, ss: {operating_point['gm_id_input']:.3f}, "
+          f"at 14 uA, tt, 1.08 V: {samples['gm_id_input']:.3f}")
+    for figure, value in estimates.items():
+        print(f"{figure}: {value:.4g}")
+    sized = record.load(ROOT / "designs/folder4/sized.json")
+    grown = 41.0 / sized.groups["copier"].area_um2
+    wider = predict.GateLine(line.cap_ff * grown, line.gm_id_at(22.0 / grown), 22.0, line.slope_factor, line.temp_c)
+    print(f"copier of 41 um2 devices: gate line {wider.cap_ff:.0f} fF, gm/ID at 22 uA {wider.gm_id:.2f}, "
+          f"rise settling with Ika 2 uA {predict.rise_settling_ns(wider, 2.0, 22.0, 0.16):.4g} ns")
+    for name in sorted(printed):
+        print(f"schematic bench at ss, {name}: {printed[name]:.4g}")
+    print(f"schematic copy 3 sigma over 40 samples: {samples['copy3_sigma_pct']:.4g} %")

@@ -10,11 +10,14 @@ def test_unknown_kit():
     assert str(error.value).startswith("kit")
 
 
-def test_known_kit():
-    assert kit.check("ihp-sg13g2") == "ihp-sg13g2"
+@pytest.mark.parametrize("name", ["ihp-sg13g2 ", "IHP-SG13G2", "ihp-sg13"])
+def test_near_kit_names_refused(name):
+    with pytest.raises(kit.KitError, match="unknown kit"):
+        kit.check(name)
 
 
-@pytest.mark.parametrize("width, ok", [(0.25, True), (0.255, False), (0.3, True), (0.305, True)])
+@pytest.mark.parametrize("width, ok", [(0.25, True), (0.255, False), (0.29, True), (0.295, False), (0.3, True),
+                                       (0.305, True), (0.3025, False)])
 def test_finger_rule(width, ok):
     assert kit.finger_ok(width) is ok
 

@@ -1,10 +1,110 @@
-from collections import Counter
+import os
+import shutil
+import subprocess
+import sys
+from collections import Counter, defaultdict, namedtuple
+from pathlib import Path
 
 import pytest
 
-from fukara import layout, netlist, record
+from fukara import kit, layout, netlist, record
 
+ROOT = Path(__file__).resolve().parents[1]
+RECORD = ROOT / "designs/folder4/sized.json"
+FAULTS = ROOT / "tests/faults"
 METALS = {(8, 25): ((8, 2), (8, 0)), (10, 25): ((10, 2), (10, 0))}
+
+# fukara.cli has no main guard, so python -m fukara.cli would exit 0 without building
+BUILD = "from fukara.cli import main; main(prog_name='fukara')"
+
+Finger = namedtuple("Finger", "x y gate source drain w l")
+
+
+def build(src, folder):
+    command = [sys.executable, "-c", BUILD, "build", "folder", str(RECORD),
+               "--cells", str(folder), "--build", str(folder)]
+    result = subprocess.run(command, env=dict(os.environ, PYTHONPATH=str(src)),
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return folder / "copier4.gds"
+
+
+def sides(a, b):
+    # source and drain of an extracted device are interchangeable, so vdd goes first
+    return tuple(sorted((a, b), key=lambda net: (net != "vdd", net)))
+
+
+def extract(db, gds, folds):
+    drawing = db.Layout()
+    drawing.read(str(gds))
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(drawing, drawing.top_cell(), []))
+    activ, psd, poly, cont, metal1, via1, metal2, nwell = (
+        l2n.make_layer(drawing.layer(*spec))
+        for spec in ((1, 0), (14, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (31, 0)))
+    active = activ & psd
+    gate = active & poly
+    diffusion = active - gate
+    l2n.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"),
+                        {"SD": diffusion, "G": gate, "P": poly, "W": nwell})
+
+    for lower, upper in ((diffusion, cont), (poly, cont), (cont, metal1), (metal1, via1), (via1, metal2)):
+        l2n.connect(lower, upper)
+    for conductor in (diffusion, poly, cont, metal1, via1, metal2, nwell):
+        l2n.connect(conductor)
+    l2n.connect(metal1, l2n.make_text_layer(drawing.layer(8, 25)))
+    l2n.connect(metal2, l2n.make_text_layer(drawing.layer(10, 25)))
+    l2n.extract_netlist()
+    l2n.netlist().flatten()
+    circuit = l2n.netlist().circuit_by_name(drawing.top_cell().name)
+
+    devices = [(device, [device.net_for_terminal(t).expanded_name() for t in "GSD"])
+               for device in circuit.each_device()]
+    names = {net.expanded_name(): net.name for net in circuit.each_net() if net.name}
+
+    # inner nets after the output pin of the cascode they feed
+    outputs = {netlist.output_net(name): name for name in netlist.device_names(folds)}
+    feeds = defaultdict(set)
+    for _, (gate_net, *ends) in devices:
+        if names.get(gate_net) == "vcp":
+            for end, other in (ends, ends[::-1]):
+                if end not in names and names.get(other) in outputs:
+                    feeds[end].add("d" + outputs[names[other]])
+    names.update({net: "/".join(sorted(found)) for net, found in feeds.items()})
+
+    fingers = []
+    for device, nets in devices:
+        gate_net, source, drain = (names.get(net, net) for net in nets)
+        point = device.trans.disp  # the centre of the finger's gate
+        fingers.append(Finger(round(point.x * 1000), round(point.y * 1000),
+                              gate_net, *sides(source, drain),
+                              round(device.parameter("W"), 3), round(device.parameter("L"), 3)))
+    return fingers
+
+
+def tied(finger):
+    return finger.gate == finger.source == finger.drain == "vdd"
+
+
+def centroid_misses(fingers):
+    """Devices whose centroid is off the centre of the array, or of one of its rows."""
+    mirror = [finger for finger in fingers if finger.gate == "iin"]
+    rows = defaultdict(list)
+    for finger in mirror:
+        rows[finger.y].append(finger)
+
+    misses = {}
+    for where, group in [("array", mirror)] + [(f"row at y {y / 1000:g} um", row) for y, row in sorted(rows.items())]:
+        xs, ys = [finger.x for finger in group], [finger.y for finger in group]
+        centre = ((min(xs) + max(xs)) / 2, (min(ys) + max(ys)) / 2)
+        devices = defaultdict(list)
+        for finger in group:
+            devices[finger.drain].append(finger)
+        for name, own in devices.items():
+            dx = sum(finger.x for finger in own) / len(own) - centre[0]
+            dy = sum(finger.y for finger in own) / len(own) - centre[1]
+            if len(own) * len(devices) != len(group) or max(abs(dx), abs(dy)) > kit.GRID_NM:
+                misses[(where, name)] = (len(own), dx / 1000, dy / 1000)
+    return misses
 
 
 @pytest.fixture(scope="module")
@@ -14,8 +114,13 @@ def db():
 
 @pytest.fixture(scope="module")
 def drawn(committed):
-    drawing, plan = layout.copier4(committed)
-    return committed, drawing, plan
+    return committed, layout.copier4(committed)
+
+
+@pytest.fixture(scope="module")
+def fingers(db, committed, tmp_path_factory):
+    gds = build(ROOT / "src", tmp_path_factory.mktemp("copier4"))
+    return extract(db, gds, committed.folds)
 
 
 def region(db, drawing, spec, own=False):
@@ -26,7 +131,7 @@ def region(db, drawing, spec, own=False):
 
 
 def test_pins(db, drawn):
-    loaded, drawing, _ = drawn
+    loaded, drawing = drawn
     top = drawing.top_cell()
     labels = {}
     for text_layer, (pin_layer, metal_layer) in METALS.items():
@@ -42,38 +147,46 @@ def test_pins(db, drawn):
         assert labels.get(port) is True, port
 
 
-def test_dummies(drawn):
-    _, _, plan = drawn
-    for row in plan.rows:
-        assert row[0].device == "dummy" and row[-1].device == "dummy"
-        assert all(slot.device != "dummy" for slot in row[1:-1])
+def test_devices(committed, fingers):
+    copier, cascode = committed.groups["copier"], committed.groups["copier_cascode"]
+    expected = Counter()
+    for name in netlist.device_names(committed.folds):
+        inner = f"d{name}"
+        expected["iin", *sides("vdd", inner), round(copier.w_um / copier.fingers, 3),
+                 copier.l_um] += copier.units * copier.fingers
+        expected["vcp", *sides(inner, netlist.output_net(name)), round(cascode.w_um / cascode.fingers, 3),
+                 cascode.l_um] += cascode.units * cascode.fingers
+    found = Counter((finger.gate, finger.source, finger.drain, finger.w, finger.l)
+                    for finger in fingers if not tied(finger))
+    assert found == expected
 
 
-def test_common_centroid(drawn):
-    loaded, _, plan = drawn
-    counts = Counter()
-    for row in plan.rows[:2]:
-        order = [slot.device for slot in row[1:-1]]
-        assert order == order[::-1]
-        counts.update(order)
-    names = netlist.device_names(loaded.folds)
-    assert sorted(counts) == sorted(names)
-    assert set(counts.values()) == {loaded.groups["copier"].units}
+def test_dummies(fingers):
+    rows = defaultdict(list)
+    for finger in fingers:
+        rows[finger.y].append(finger)
+    assert len(rows) == 3
+
+    for y, row in rows.items():
+        ties = [tied(finger) for finger in sorted(row)]
+        assert ties[0] and ties[-1] and False in ties, y
+        inner = ties[ties.index(False):len(ties) - ties[::-1].index(False)]
+        assert not any(inner), y
 
 
-def test_guard_ring(db, drawn):
-    _, drawing, _ = drawn
-    top = drawing.top_cell()
-    ring = region(db, drawing, (1, 0), own=True)
-    assert ring.count() == 1
-    polygon = next(iter(ring.each()))
-    assert polygon.holes() == 1
-    hole = db.Region(db.Polygon(list(polygon.each_point_hole(0))))
-    for instance in top.each_inst():
-        assert (db.Region(instance.bbox()) - hole).is_empty()
-    assert (ring - region(db, drawing, (8, 0))).is_empty()
-    assert (ring - region(db, drawing, (31, 0))).is_empty()
-    assert (ring & region(db, drawing, (14, 0))).is_empty()
+def test_common_centroid(fingers):
+    assert centroid_misses(fingers) == {}
+
+
+@pytest.mark.parametrize("fault", ["swapped_units", "grouped_drains"])
+def test_common_centroid_fault(db, committed, tmp_path, fault):
+    shutil.copytree(ROOT / "src", tmp_path / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    patched = subprocess.run(["patch", "-p1", "--forward", "--fuzz=0", "-i", str(FAULTS / f"{fault}.patch")],
+                             cwd=tmp_path, capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+
+    fingers = extract(db, build(tmp_path / "src", tmp_path), committed.folds)
+    assert centroid_misses(fingers)
 
 
 def test_odd_fingers(record_data):
@@ -86,3 +199,11 @@ def test_units(record_data):
     record_data["groups"]["copier"].update(units=6)
     with pytest.raises(layout.LayoutError, match="groups.copier.units"):
         layout.copier4(record.parse(record_data))
+
+
+def test_pcell_library_keeps_out_of_the_shared_temporary_folder(tmp_path):
+    # a folder in place of the file that the kit's library would write there blocks any writer
+    (tmp_path / "bondpad_code_pre.py").mkdir()
+    result = subprocess.run([sys.executable, "-c", "from fukara import layout; layout.klayout_db()"],
+                            env=dict(os.environ, TMPDIR=str(tmp_path)), capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr

@@ -15,15 +15,18 @@ def test_vdsat_refused(gm_id):
         predict.vdsat_v(gm_id)
 
 
-def test_gate_cap(committed):
-    assert predict.copier_gate_cap_ff(committed) == pytest.approx(5 * 25 * 7.5)
+def test_gate_cap_counts_every_device_and_unit(record_data):
+    record_data["folds"] = 2
+    record_data["groups"]["copier"].update(w_um=5.0, l_um=0.5, units=3)
+    # three devices of three units of 2.5 um2
+    expected = 3 * 7.5 * predict.CGG_FF_PER_UM2
+    assert predict.copier_gate_cap_ff(record.parse(record_data)) == pytest.approx(expected, rel=1e-9)
 
 
-def test_ix_stack():
-    expected = 2 / (0.8 * 12) + 2 / (0.8 * 15) + 0.05
-    assert predict.ix_stack_ss_v(12, 15) == pytest.approx(expected, abs=1e-9)
-    assert predict.ix_stack_ss_v(15, 12) == pytest.approx(expected, abs=1e-9)
-    assert abs(predict.ix_stack_ss_v(12, 15) - predict.ix_stack_ss_v(12, 7.5)) > 0.1
+@pytest.mark.parametrize("copier, cascode, volts", [(12.5, 25, 0.35), (25, 12.5, 0.35), (10, 20, 0.425)])
+def test_ix_stack(copier, cascode, volts):
+    # at ss gm/ID is 0.8 of its value at tt: 12.5 becomes 10 (200 mV), 25 becomes 20 (100 mV)
+    assert predict.ix_stack_ss_v(copier, cascode) == pytest.approx(volts, abs=1e-9)
 
 
 UT_27C = 8.617333262e-5 * 300.15

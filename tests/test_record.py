@@ -52,7 +52,14 @@ def copier(data, **values):
     (lambda data: copier(data, w_um=0.29), "groups.copier.w_um"),
     (lambda data: copier(data, l_um=0.125), "groups.copier.l_um"),
     (lambda data: copier(data, w_um=0.55), "groups.copier.fingers"),
-], ids=["kit", "missing", "narrow", "short", "finger"])
+    (lambda data: copier(data, w_um=0.59), "groups.copier.fingers"),
+    (lambda data: copier(data, model="sg13_lv_nmos"), "groups.copier.model"),
+    (lambda data: data["groups"]["copier_cascode"].update(model="sg13_lv_nmos"), "groups.copier_cascode.model"),
+    (lambda data: data["groups"].pop("copier_cascode"), "groups.copier_cascode"),
+    (lambda data: copier(data, w_um=5.59), "groups.copier.w_um"),
+    (lambda data: data["groups"]["copier_cascode"].update(w_um=19.98), "groups.copier_cascode.w_um"),
+], ids=["kit", "missing", "narrow", "short", "finger", "small_finger", "copier_nmos", "cascode_nmos",
+        "no_cascode", "no_track_room", "no_cascode_track_room"])
 def test_refused(record_data, tmp_path, outputs, change, field):
     change(record_data)
     path = tmp_path / "sized.json"
@@ -60,10 +67,26 @@ def test_refused(record_data, tmp_path, outputs, change, field):
     assert f"{field}:" in refuse(path, outputs)
 
 
-@pytest.mark.parametrize("values", [{"w_um": 0.3}, {"l_um": 0.13}], ids=["width", "length"])
+@pytest.mark.parametrize("values", [{"w_um": 0.3}, {"l_um": 0.13}, {"w_um": 0.58}], ids=["width", "length", "small_finger"])
 def test_minimum_accepted(record_data, values):
     group = record.parse(copier(record_data, **values)).groups["copier"]
     assert group.model_dump(include=set(values)) == values
+
+
+@pytest.mark.parametrize("group, w_um", [("copier", 5.6), ("copier_cascode", 20.0)])
+def test_least_track_room_is_built(record_data, tmp_path, group, w_um):
+    record_data["groups"][group].update(w_um=w_um)
+    path = tmp_path / "sized.json"
+    path.write_text(json.dumps(record_data))
+    result = run(path, tmp_path / "cells", tmp_path / "build")
+    assert result.exit_code == 0, result.output
+    assert (tmp_path / "build" / "copier4.gds").stat().st_size > 0
+
+
+def test_list_refused(tmp_path, outputs):
+    path = tmp_path / "sized.json"
+    path.write_text("[]")
+    assert "JSON object" in refuse(path, outputs)
 
 
 def test_not_json(tmp_path, outputs):

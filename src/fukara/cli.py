@@ -5,7 +5,7 @@ import click
 from rich.console import Console
 from rich.table import Table
 
-from fukara import kit, layout, netlist
+from fukara import kit, layout, netlist, rings
 from fukara.record import RecordError, load, write_atomic
 
 
@@ -35,7 +35,7 @@ def build_folder(record_path: Path, cells_dir: Path, build_dir: Path):
     try:
         record = load(record_path)
         text = netlist.copier4(record, record_path.as_posix())
-        drawing, _ = layout.copier4(record)
+        drawing = layout.copier4(record)
     except (RecordError, kit.KitError, layout.LayoutError) as error:
         _fail(str(error))
     netlist_path, layout_path = cells_dir / "copier4.spice", build_dir / "copier4.gds"
@@ -44,3 +44,21 @@ def build_folder(record_path: Path, cells_dir: Path, build_dir: Path):
     table = Table("cell", "netlist", "layout")
     table.add_row("copier4", str(netlist_path), str(layout_path))
     Console(highlight=False).print(table)
+
+
+@main.command("rings")
+@click.argument("gds_paths", metavar="GDS...", nargs=-1, required=True, type=click.Path(path_type=Path))
+@click.option("--max-contact-gap", "max_gap_um", default=rings.MAX_CONTACT_GAP_UM, show_default=True,
+              help="largest gap in um allowed between neighbouring contacts of a ring")
+def check_rings(gds_paths, max_gap_um: float):
+    """Check that every transistor of each cell lies in a closed guard ring tied to its supply.
+
+    The cell of each GDS file is the cell named after the file.
+    """
+    passed = True
+    for path in gds_paths:
+        line, ok = rings.check_file(path, max_gap_um)
+        click.echo(line)
+        passed = passed and ok
+    if not passed:
+        sys.exit(1)

@@ -58,6 +58,21 @@ CORNERS = {
 SMALL_FINGER_UM = 0.3
 FINGER_GRID_NM = 10
 
+# GDS layer and datatype of the drawing layers
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+PSD = (14, 0)
+VIA1 = (19, 0)
+NWELL = (31, 0)
+BOUNDARY = (189, 0)
+
 # layout database unit and manufacturing grid
 DBU_UM = 0.001
 GRID_NM = 5

@@ -1,23 +1,12 @@
 import sys
-from dataclasses import dataclass, field
+import tempfile
 from pathlib import Path
 
 from fukara import kit
+from fukara.kit import (ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN,
+                        METAL2_TEXT, NWELL, VIA1)
 from fukara.netlist import device_names, output_net, um
 from fukara.record import FolderRecord
-
-ACTIV = (1, 0)
-GATPOLY = (5, 0)
-CONT = (6, 0)
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-VIA1 = (19, 0)
-METAL2 = (10, 0)
-METAL2_PIN = (10, 2)
-METAL2_TEXT = (10, 25)
-NWELL = (31, 0)
-BOUNDARY = (189, 0)
 
 # rules of the kit in nm, with the margins this generator keeps
 CONT_SIZE = 160
@@ -52,21 +41,18 @@ def klayout_db():
         if str(path) not in sys.path:
             sys.path.insert(0, str(path))
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+
+    # The kit's PCell library preprocesses some of its modules into fixed file names in the
+    # temporary folder and removes them, so two processes importing it at once can fail.
+    # Each import gets a temporary folder of its own.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="fukara-pcells-") as private:
+        tempfile.tempdir = private
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers the library SG13_dev
+        finally:
+            tempfile.tempdir = shared
     return db
-
-
-@dataclass
-class Slot:
-    device: str
-    x: int
-    y: int
-    fingers: int
-
-
-@dataclass
-class Plan:
-    rows: list[list[Slot]] = field(default_factory=list)
 
 
 class Drawing:
@@ -176,7 +162,6 @@ def copier4(record: FolderRecord):
         raise LayoutError("groups.copier.units: must be a multiple of 4, two in each of two common-centroid rows")
 
     d = Drawing(db, "copier4")
-    plan = Plan()
     unit = d.device(copier.w_um, copier.l_um, copier.fingers)
     dummy = d.device(copier.w_um / copier.fingers, copier.l_um, 1)
     unit_strips, dummy_strips = d.strips(unit), d.strips(dummy)
@@ -201,13 +186,11 @@ def copier4(record: FolderRecord):
     row_right = 0
     for r, order in enumerate(orders):
         y0 = row_y[r]
-        slots = []
         xs = [-dummy_pitch] + [k * unit_pitch for k in range(len(order))] + [len(order) * unit_pitch]
         for k, x in enumerate(xs):
             is_dummy = k in (0, len(xs) - 1)
             cell = dummy if is_dummy else unit
             d.place(cell, x, y0)
-            slots.append(Slot("dummy" if is_dummy else order[k - 1], x, y0, 1 if is_dummy else copier.fingers))
             strips = dummy_strips if is_dummy else unit_strips
             for s, strip in enumerate(strips):
                 net = "vdd" if is_dummy or s % 2 == 0 else f"d{order[k - 1]}"
@@ -222,7 +205,6 @@ def copier4(record: FolderRecord):
                     d.box(GATPOLY, gx1, height, gx2, row_y[1])
                     d.contacts(gx1, gx2, gate_y)
         row_right = max(row_right, xs[-1] + dummy_strips[-1].right)
-        plan.rows.append(slots)
         for t, net in enumerate(copier_tracks):
             tracks[(r, net)] = y0 + TRACK_START + t * TRACK_PITCH
     rail_right = (len(orders[0]) - 1) * unit_pitch + max(g.right for g in unit_gates)
@@ -246,13 +228,11 @@ def copier4(record: FolderRecord):
     yc0 = row_y[1] + height + CASCODE_GAP
     cascode_left = (array_left + row_right - row_width) // 2
     x = cascode_left
-    slots = []
     c_rail = [None, None]
     for k in range(len(islands) + 2):
         is_dummy = k in (0, len(islands) + 1)
         cell = cascode_dummy if is_dummy else cascode_cell
         d.place(cell, x, yc0)
-        slots.append(Slot("dummy" if is_dummy else islands[k - 1], x, yc0, 1 if is_dummy else cascode.fingers))
         strips = cd_strips if is_dummy else c_strips
         for s, strip in enumerate(strips):
             if is_dummy:
@@ -270,7 +250,6 @@ def copier4(record: FolderRecord):
                 c_rail[0] = x + g.left if c_rail[0] is None else c_rail[0]
                 c_rail[1] = x + g.right
         x += (cd_width if is_dummy else c_width) + ISLAND_GAP
-    plan.rows.append(slots)
     cascode_right = x - ISLAND_GAP
     for t, net in enumerate(cascode_tracks):
         tracks[(2, net)] = yc0 + TRACK_START + t * TRACK_PITCH
@@ -341,7 +320,7 @@ def copier4(record: FolderRecord):
     d.pin(METAL1_PIN, METAL1_TEXT, "vcp", vcp_rail)
     vdd_pin = (right, bottom, ring[2], bottom + 2000)
     d.pin(METAL1_PIN, METAL1_TEXT, "vdd", vdd_pin)
-    return d.layout, plan
+    return d.layout
 
 
 def write_gds(layout, path: Path) -> None:

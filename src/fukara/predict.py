@@ -4,8 +4,9 @@ from dataclasses import dataclass
 from fukara import kit
 from fukara.record import DeviceGroup, FolderRecord
 
-# gate capacitance per gate area of sg13_lv_pmos in inversion, from an ngspice operating point at tt
-CGG_FF_PER_UM2 = 7.5
+# Cgg over W L of one sg13_lv_pmos of 25 um by 1 um, diode-connected at 22 uA at tt: 6.99 fF/um2
+# from the operating point of tests/cases/pmos_cgg.sp
+CGG_FF_PER_UM2 = 7.0
 # gm/ID at ss and 125 C as a share of its value at tt and 27 C, for the same current and size
 SS_GM_ID_SHARE = 0.8
 HEADROOM_MARGIN_V = 0.05

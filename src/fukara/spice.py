@@ -6,7 +6,12 @@ from pathlib import Path
 
 from fukara import kit
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# meas prints its window or crossing after the value, as in "top = 2.2e-05 from= 2e-07 to= 2.2e-07"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})(?:\s+(?:from|to|at|targ|trig)=\s*{NUMBER})*\s*$")
+LOOKS_LIKE_FIGURE = re.compile(r"^\s*[A-Za-z_][\w.]*\s*=\s*(?:[-+.\d]|nan|inf)", re.I)
+# a hang guard only: every deck bounds its work by counts (points, samples, trials), and the
+# longest run of the tests takes a few seconds on 2 cores
 TIMEOUT_S = 300
 
 
@@ -54,9 +59,16 @@ def run(deck: str, folder: Path, corner: kit.Corner, files: dict[str, str] | Non
     (folder / "deck.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^\s*Error", result.stdout + result.stderr, re.M | re.I):
         raise SpiceError(f"ngspice: the run in {folder} failed, see deck.out")
+    return figures_of(result.stdout, folder)
+
+
+def figures_of(text: str, folder: Path) -> dict[str, float]:
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = float(match.group(2))
+        if match is None:
+            if LOOKS_LIKE_FIGURE.match(line):
+                raise SpiceError(f"ngspice: a figure line of the run in {folder} does not parse: {line.strip()!r}")
+            continue
+        figures[match.group(1)] = float(match.group(2))
     return figures

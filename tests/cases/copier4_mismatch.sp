@@ -15,7 +15,9 @@ let k = 0
 let mis = vector(samples)
 let gmid = vector(samples)
 while k lt samples
-  setseed $&k
+  * seeds 1 to 40, because setseed 0 gave a different draw on every run
+  let seed = k + 1
+  setseed $&seed
   mc_source
   op
   let mis[k] = 100 * (i(vc3) - i(vin)) / i(vin)

@@ -21,6 +21,8 @@ row, cell, fault and tool feature that is not built or not met yet.
 |---|---|
 | `fukara build folder designs/folder4/sized.json` | writes the netlist `cells/copier4.spice` and the layout `build/folder4/copier4.gds` from the sizing record |
 | `make netlists` | rewrites the committed netlists after a change to the record or the generators |
+| `make rings` | runs the guard-ring rule (`fukara rings`) on the GDS of every drawn cell |
+| `make first-order` | runs the first-order sweeps and estimates of the copier and prints the figures that doc/copier.rst quotes |
 | `signoff sim signoff/folder4.toml copier --corner ss` | runs the copier cell bench on the extracted copier4 at one corner, after `make views` |
 
 ## Layout of the repository
