@@ -85,7 +85,7 @@ gm/ID, and the area budget sets its gate area.
 An ngspice sweep of sg13_lv_pmos at tt (tests/cases/pmos_gm_id.sp) gives the
 drain current per square at the two targets. ``make first-order`` runs it and
 prints every figure of this section and the next, and the figures shown are
-from its run.
+from its run at commit 3a2d448.
 
 .. list-table:: Current per square of sg13_lv_pmos at tt, 27 C
    :header-rows: 1
@@ -581,7 +581,7 @@ ngspice operating points of the schematic,
 and a slope factor n of 1.25 (gm/ID at 10 nA gives 1.23 at tt and 1.26 at ss,
 tests/cases/pmos_slope.sp). The off current of the copier at ss is 5.1 nA, the
 first point of the step without keep-alive. ``make first-order`` prints the
-estimates, and those below are from its run.
+estimates, and those below are from its run at commit 3a2d448.
 
 .. list-table:: Estimates against the bench at ss, bench figures from the signoff run of commit 3687e53
    :header-rows: 1

@@ -172,7 +172,8 @@ Findings of the design review
      - Partly covered. The copier cell bench prints the falling settling and
        IX 8 ns after the falling edge at every corner for keep-alive currents
        of 0, 2 and 4 uA. At ss IX is still 6.28 uA after 8 ns with no
-       keep-alive, against 4.69 uA from n UT C / t, and settles in 56.1 ns with
+       keep-alive, against 4.69 uA from n UT C / t (make first-order at commit
+       3a2d448), and settles in 56.1 ns with
        2 uA (rows copier_settle_fall_ka0 to copier_ix_fall8_ka4, pending). The
        folder's step bench lands in the step and sine benches step.
    * - R12

@@ -58,8 +58,9 @@ position in um, on an open ring, a missing ring, a ring of the wrong tap type,
 a side without contacts, a ring not tied to its supply, or a missing or
 unreadable GDS.
 
-On copier4 it prints a closed ntap ring around 66 PMOS gates, tied to vdd,
-with contacts at most 0.64 um apart (at the ring's right-hand corners).
+On copier4, ``make rings`` at commit 3a2d448 prints a closed ntap ring around
+66 PMOS gates, tied to vdd, with contacts at most 0.64 um apart (at the ring's
+right-hand corners).
 signoff/folder4.toml plants the fault guard_ring_cut, a 2 um gap in the left
 side of copier4's ring (tests/faults/guard_ring_cut.patch applied to a copy of
 the layout generator), which the rule must report as open on Activ.
