@@ -1,7 +1,6 @@
 PYTHON ?= python3.11
 VENV := .venv
-# this tree's sources first, as in a copy of the project the editable install still points at the original
-FUKARA := PYTHONPATH=$(CURDIR)/src$${PYTHONPATH:+:$$PYTHONPATH} $(VENV)/bin/fukara
+FUKARA := $(VENV)/bin/fukara
 RECORD := designs/folder4/sized.json
 RING_CELLS := copier4
 

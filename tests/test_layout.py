@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from collections import Counter, defaultdict, namedtuple
@@ -8,25 +7,13 @@ from pathlib import Path
 import pytest
 
 from fukara import kit, layout, netlist, record
+from planted import build_copier4, patched_sources
 
 ROOT = Path(__file__).resolve().parents[1]
-RECORD = ROOT / "designs/folder4/sized.json"
 FAULTS = ROOT / "tests/faults"
 METALS = {(8, 25): ((8, 2), (8, 0)), (10, 25): ((10, 2), (10, 0))}
 
-# fukara.cli has no main guard, so python -m fukara.cli would exit 0 without building
-BUILD = "from fukara.cli import main; main(prog_name='fukara')"
-
 Finger = namedtuple("Finger", "x y gate source drain w l")
-
-
-def build(src, folder):
-    command = [sys.executable, "-c", BUILD, "build", "folder", str(RECORD),
-               "--cells", str(folder), "--build", str(folder)]
-    result = subprocess.run(command, env=dict(os.environ, PYTHONPATH=str(src)),
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return folder / "copier4.gds"
 
 
 def sides(a, b):
@@ -119,7 +106,7 @@ def drawn(committed):
 
 @pytest.fixture(scope="module")
 def fingers(db, committed, tmp_path_factory):
-    gds = build(ROOT / "src", tmp_path_factory.mktemp("copier4"))
+    gds = build_copier4(ROOT / "src", tmp_path_factory.mktemp("copier4"))
     return extract(db, gds, committed.folds)
 
 
@@ -180,12 +167,8 @@ def test_common_centroid(fingers):
 
 @pytest.mark.parametrize("fault", ["swapped_units", "grouped_drains"])
 def test_common_centroid_fault(db, committed, tmp_path, fault):
-    shutil.copytree(ROOT / "src", tmp_path / "src", ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
-    patched = subprocess.run(["patch", "-p1", "--forward", "--fuzz=0", "-i", str(FAULTS / f"{fault}.patch")],
-                             cwd=tmp_path, capture_output=True, text=True)
-    assert patched.returncode == 0, patched.stdout + patched.stderr
-
-    fingers = extract(db, build(tmp_path / "src", tmp_path), committed.folds)
+    src = patched_sources(FAULTS / f"{fault}.patch", tmp_path)
+    fingers = extract(db, build_copier4(src, tmp_path / "build"), committed.folds)
     assert centroid_misses(fingers)
 
 

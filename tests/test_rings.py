@@ -1,7 +1,3 @@
-import os
-import shutil
-import subprocess
-import sys
 import tomllib
 
 import klayout.db as db
@@ -9,6 +5,7 @@ import pytest
 from click.testing import CliRunner
 
 from fukara import cli
+from planted import build_copier4, patched_sources
 
 ACTIV, GATPOLY, CONT, METAL1, METAL1_PIN, METAL1_TEXT = (1, 0), (5, 0), (6, 0), (8, 0), (8, 2), (8, 25)
 PSD, VIA1, METAL2, METAL2_TEXT, NWELL = (14, 0), (19, 0), (10, 0), (10, 25), (31, 0)
@@ -306,30 +303,17 @@ def test_one_fault_fails_all(tmp_path):
     assert output.splitlines()[1].startswith("absent: cannot read")
 
 
-def build(root, record, folder, env=None):
-    command = [sys.executable, "-c", "from fukara.cli import main; main()",
-               "build", "folder", str(record), "--cells", str(folder), "--build", str(folder)]
-    done = subprocess.run(command, cwd=root, env=env, capture_output=True, text=True)
-    assert done.returncode == 0, done.stderr
-    return folder / "copier4.gds"
-
-
-def test_built_copier4(root, record_path, tmp_path):
-    code, line = rule(build(root, record_path, tmp_path))
+def test_built_copier4(root, tmp_path):
+    code, line = rule(build_copier4(root / "src", tmp_path))
     assert code == 0
     assert line.startswith("copier4: ring closed, ntap around ")
     assert ", tied to vdd, " in line
 
 
-def test_planted_cut(root, record_path, tmp_path):
+def test_planted_cut(root, tmp_path):
     faults = tomllib.loads((root / "signoff/folder4.toml").read_text())["fault"]
     fault = next(entry for entry in faults if entry["name"] == "guard_ring_cut")
-    shutil.copytree(root / "src", tmp_path / "src", ignore=shutil.ignore_patterns("__pycache__"))
-    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(root / fault["patch"])],
-                          cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
-    environment = {**os.environ, "PYTHONPATH": str(tmp_path / "src")}
-    (tmp_path / "build").mkdir()
-    code, line = rule(build(root, record_path, tmp_path / "build", environment))
+    src = patched_sources(root / fault["patch"], tmp_path)
+    code, line = rule(build_copier4(src, tmp_path / "build"))
     assert code == 1
     assert fault["says"] in line

@@ -1,0 +1,3 @@
+from fukara.cli import main
+
+main(prog_name="fukara")
