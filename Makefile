@@ -4,7 +4,7 @@ FUKARA := $(VENV)/bin/fukara
 RECORD := designs/folder4/sized.json
 RING_CELLS := copier4
 
-.PHONY: all install views netlists rings signoff test first-order clean
+.PHONY: all install tables sized views netlists rings signoff test predictions clean
 
 all: signoff
 
@@ -15,6 +15,12 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 install: $(VENV)/.installed
+
+tables: install
+	$(FUKARA) chars
+
+sized: install
+	$(FUKARA) size folder --folds 4 --fold-current 4u --vdd 1.2
 
 views: install
 	$(FUKARA) build folder $(RECORD) --cells build/folder4 --build build/folder4
@@ -31,8 +37,8 @@ signoff: views
 test: install
 	$(VENV)/bin/pytest -q
 
-first-order: install
-	$(VENV)/bin/pytest -q -rP tests/test_first_order.py::test_quoted_figures tests/test_copier_bench.py::test_quoted_estimates
+predictions: install
+	$(VENV)/bin/pytest -q -rP tests/test_predictions.py::test_quoted_predictions tests/test_copier_bench.py::test_quoted_estimates
 
 clean:
 	rm -rf build

@@ -42,9 +42,9 @@ cascode ends on iin, so the input current sets the shared gate voltage.
 Sizes
 -----
 
-The sizes are written in the sizing record designs/folder4/sized.json. They
-come from the first-order calculation below. The equation sizing from gm/ID
-tables replaces it in a later step.
+The sizes are written in the sizing record designs/folder4/sized.json, which
+``fukara size folder --folds 4 --fold-current 4u --vdd 1.2`` writes from the
+device tables (doc/chars.rst). ``make sized`` runs that command.
 
 .. list-table:: Device groups
    :header-rows: 1
@@ -57,130 +57,260 @@ tables replaces it in a later step.
      - Device
      - Reason
    * - copier
-     - 6.25 um / 1 um
+     - 5.6 um / 1.4 um
      - 2
      - 4
-     - 25 um / 1 um
-     - gm/ID of 12 at 22 uA for headroom, and 25 um2 of gate for the
-       breakpoint budget
+     - 22.4 um / 1.4 um
+     - the smallest gate line that meets the sigma budget of copy 3 at
+       14 uA and fits the IX stack at ss
    * - copier_cascode
-     - 25 um / 0.5 um
+     - 20 um / 0.25 um
      - 4
      - 1
-     - 25 um / 0.5 um
-     - gm/ID of 15 at 22 uA for a low Vdsat. Its mismatch is divided by the
-       cascode gain, so L is kept short.
+     - 20 um / 0.25 um
+     - the smallest cascode that leaves the copier that gate line
 
 All copier outputs have the size of the input device, as the budget of the
 breakpoint error requires. The keep-alive current Ika is 2 uA, and the copier
 input is not regulated in this record.
 
-First-order calculation
------------------------
+Sizing from the tables
+----------------------
 
-The largest copier current is the full-scale input of (N + 1) IF = 20 uA plus
-Ika, which is 22 uA. The headroom of the IX stack at ss sets the copier's
-gm/ID, and the area budget sets its gate area.
+The copier is sized at the current and corner where each constraint is
+decided.
 
-An ngspice sweep of sg13_lv_pmos at tt (tests/cases/pmos_gm_id.sp) gives the
-drain current per square at the two targets. ``make first-order`` runs it and
-prints every figure of this section and the next, and the figures shown are
-from its run at commit 3a2d448.
-
-.. list-table:: Current per square of sg13_lv_pmos at tt, 27 C
+.. list-table:: Constraints of the copier's sizing
    :header-rows: 1
+   :widths: 30 25 45
 
-   * - L
-     - gm/ID 12
-     - gm/ID 15
-   * - 1 um
-     - 0.852 uA
-     - 0.473 uA
-   * - 0.5 um
-     - 0.817 uA
-     - 0.453 uA
+   * - Constraint
+     - Current and corner
+     - Inequality
+   * - headroom of the IX stack
+     - (N + 1) IF + Ika = 22 uA, ss
+     - copier vdsat + cascode vdsat + 50 mV at most vdd / 2 - 2 IF x 10 kOhm
+       at the ss supply, which is 460 mV at 1.08 V
+   * - mismatch of copy 3
+     - (N - 1) IF + Ika = 14 uA, tt at 1.08 V
+     - sigma of copy 3 against the input at most 0.095 uA, the copier line
+       of the breakpoint budget
 
-The copier therefore needs 22 / 0.852 = 25.8 squares, and the cascode needs
-22 / 0.453 = 48.6 squares. With the budget's 25 um2 of gate, the copier device
-is 25 um by 1 um (25 squares). The cascode is 25 um by 0.5 um (50 squares).
+The ss supply is the nominal supply times 0.9. vdsat, gm/ID and Cgg/W are
+looked up at VDS = 0.3 V, near the copier device's own. The sigma of copy 3 is
+the pair sigma of two equal devices from the kit's mismatch model (the VT,
+current-factor, W and L terms, doc section Estimates against the bench) with
+the gm/ID that the tt table gives at 14 uA.
 
-The gate capacitance per gate area, 7.0 fF/um2, is Cgg over W L of one
-sg13_lv_pmos of 25 um by 1 um, diode-connected at 22 uA at tt, which is
-6.99 fF/um2 (tests/cases/pmos_cgg.sp). Vdsat is estimated as 2 / (gm/ID). The architecture's budget takes gm/ID at ss
-and 125 C as 0.8 of its value at tt for the same current, so the copier's
-gm/ID falls to 9.6 and the cascode's to 12.
+size searches copier devices of four units of two fingers, with fingers from
+2.8 um (the narrowest that holds the routing tracks) to 10 um in steps of
+50 nm and L from 0.5 um to 2 um in steps of 50 nm, and cascodes of one unit
+of four fingers, with fingers from 5 um to 25 um in steps of 0.25 um and L
+from 0.25 um to 1 um in steps of 50 nm. Of the copiers that meet the sigma
+budget it takes, for each cascode, the one with the smallest gate line at ss
+whose stack fits. The gate line keeps shrinking as the cascode grows and its
+vdsat falls, but by less and less, so gate lines within 1 % of the smallest
+count as equal and the smallest cascode among them is chosen. The record
+holds the command, the SHA-256 of both tables it read and every figure below.
 
-.. list-table:: First-order figures
+The copier ends up longer and narrower than the first-order 25 um by 1 um
+device of the earlier record. At 14 uA and tt it runs at gm/ID 11.9 instead
+of 14.1, which cuts the VT term of its mismatch by 16 % for the same area, so
+31.4 um2 a device meet the budget where the plan's estimate at gm/ID 14
+needed about 41 um2. The cost is the stack. The copier's vdsat at ss grows to
+229 mV, and the cascode must come down to 171 mV, which a 0.25 um cascode
+reaches at 20 um.
+
+.. list-table:: Predicted figures of the sizing record
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - copier vdsat at ss, 22 uA
+     - 229.1 mV
+   * - cascode vdsat at ss, 22 uA
+     - 170.8 mV
+   * - IX stack at ss, with the 50 mV margin
+     - 449.9 mV
+   * - room for the IX stack at ss
+     - 460 mV
+   * - copier gm/ID at ss, 22 uA
+     - 8.11
+   * - copier gm/ID at tt and 1.08 V, 14 uA
+     - 11.87
+   * - sigma of copy 3 against the input, 14 uA
+     - 0.0941 uA
+   * - gate line at ss, 22 uA
+     - 1132 fF
+   * - gate line at tt, 22 uA
+     - 1185 fF
+   * - passive rise settling at ss, Ika 2 uA
+     - 38.26 ns
+
+The gate line is Cgg of the N + 1 copier devices, from Cgg/W of the table at
+the device's own operating point. The passive rise settling is the estimate
+of the section Estimates against the bench with that gate line and gm/ID.
+
+The record also holds the systematic error of IX and of each comparator copy
+at tt, 4, 8, 12 and 20 uA of signal plus Ika, with the copies at vdd / 2 and
+IX at vdd / 2 + 80 mV as on the cell bench. The output cascode at out sees
+the voltage of iin minus out more VSD than the input cascode. At equal
+current its VSG therefore falls by gds / gm of the cascode times that
+difference, the copier device's drain falls by as much, and the copier device
+passes gds of the copier times that voltage more current. The copier
+device's drain is taken at its vdsat at ss plus half the spare of the stack,
+259 mV, which is where the cascode bias is meant to hold it.
+
+Rows 3 and 5
+------------
+
+The copier's size trades row 3 against row 5. The table compares the first
+record (25 um by 1 um, from the first-order calculation) with this one. The
+bench figures are from the signoff runs named in the section Results, on the
+extracted copier4, and the schematic figures from tests/cases/copier4_op.sp.
+
+.. list-table:: The trade between rows 3 and 5
    :header-rows: 1
    :widths: 40 30 30
 
    * - Figure
-     - Equation
-     - Value
-   * - gate capacitance of the copier node
-     - (N + 1) x 25 um2 x 7.0 fF/um2
-     - 875 fF
-   * - copier Vdsat at ss
-     - 2 / (0.8 x 12)
-     - 208.3 mV
-   * - cascode Vdsat at ss
-     - 2 / (0.8 x 15)
-     - 166.7 mV
-   * - IX stack at ss
-     - copier Vdsat + cascode Vdsat + 50 mV
-     - 425 mV
+     - 25 um / 1 um
+     - 22.4 um / 1.4 um
+   * - gate area of one copier device
+     - 25 um2
+     - 31.4 um2
+   * - sigma of copy 3 at 14 uA, predicted
+     - 0.124 uA
+     - 0.094 uA
+   * - sigma of copy 3 at 14 uA, 40 extracted samples
+     - 0.137 uA
+     - 0.105 uA
+   * - gate line at ss, 22 uA, schematic
+     - 846 fF
+     - 1149 fF
+   * - passive rise settling at ss, Ika 2 uA, bench
+     - 24.6 ns
+     - 38.5 ns
 
-The IX stack must fit in 0.46 V at ss, because out reaches vdd / 2 + 8 uA x
-10 kOhm = 0.62 V at 1.08 V. The first-order stack of 425 mV leaves 35 mV.
+Row 3 gains 0.030 uA of predicted sigma for 26 % more gate area and 36 % more
+gate line, and the passive rise grows by 14 ns. The regulated input must
+now make IX about 2.7 times faster at ss than this passive copier, against
+the 2.5 to 3 that the plan allows.
 
-Comparison with ngspice
------------------------
+Predictions against ngspice
+---------------------------
 
-tests/test_first_order.py runs the operating point of the committed netlist
+tests/test_predictions.py runs the operating point of the committed netlist
 cells/copier4.spice (tests/cases/copier4_op.sp) with 22 uA drawn from iin, ix
-held at 0.62 V, the comparator outputs at vdd / 2 and vcp at vdd - 0.72 V from
-an ideal source. It fails when a first-order figure is more than 25 % away from
-ngspice, so a factor of 2 in either direction is caught. The figures below are
-from the same run of ``make first-order``. The gate capacitance is the sum of
-Cgg of the 20 mirror units.
+held at 0.62 V at ss, the comparator outputs at vdd / 2 and vcp at
+vdd - 0.72 V from an ideal source, and compares it with the record. It fails
+when a figure is more than 10 % away from ngspice, so a factor of 2 in either
+direction is caught. The gate line is the sum of Cgg of the 20 copier units.
+``make predictions`` runs these tests and prints every figure of this section,
+and the figures shown are from its run on the sizing record above.
 
-.. list-table:: First order against the operating point of the schematic
+.. list-table:: Predictions from the tables against the operating point of the schematic
    :header-rows: 1
    :widths: 34 12 18 18 18
 
    * - Figure
      - Corner
-     - First order
+     - Tables
      - ngspice
      - Difference
-   * - gate capacitance of the copier node
+   * - gate line
      - tt
-     - 875 fF
-     - 888 fF
+     - 1185 fF
+     - 1194 fF
+     - -0.8 %
+   * - gate line
+     - ss
+     - 1132 fF
+     - 1149 fF
      - -1.5 %
-   * - copier Vdsat
+   * - copier gm/ID
      - ss
-     - 208.3 mV
-     - 203.5 mV
-     - +2.3 %
-   * - cascode Vdsat
+     - 8.11
+     - 8.063
+     - +0.6 %
+   * - copier vdsat
      - ss
-     - 166.7 mV
-     - 180.7 mV
-     - -7.8 %
-   * - IX stack
+     - 229.1 mV
+     - 228.2 mV
+     - +0.4 %
+   * - cascode vdsat
      - ss
-     - 425 mV
-     - 434 mV
-     - -2.1 %
+     - 170.8 mV
+     - 172.3 mV
+     - -0.9 %
 
-At ss both devices of the IX stack are saturated at out = 0.62 V, with 30 mV
-above Vdsat on the copier and 45 mV on the cascode. These margins depend on vcp,
-which comes from an ideal source here. The bias cell sets vcp in a later step.
+At ss both devices of the IX stack are saturated at out = 0.62 V, with 17 mV
+above vdsat on the copier and 43 mV on the cascode. The 50 mV margin of the
+stack is split by vcp, which comes from an ideal source at vdd - 0.72 V here,
+and the bias cell must hold the copier's share. The tables leave out the
+cascode's body effect, so the cascode bias cannot be taken from them.
 
-The node capacitance of nearly 0.9 pF confirms the budget's estimate of about
-1 pF. The settling of the passive mirror and the choice of the keep-alive
-current are measured by the copier cell bench below.
+The systematic errors are compared with a dc run of the same netlist at tt
+(tests/cases/copier4_error.sp), with vcp at vdd - 0.72 V. The comparison that
+must hold is copy 3 at 12 uA, the third breakpoint, within a factor of 1.5
+and of the right sign. The other points are shown with their state, and a
+point outside the factor is a listed miss.
+
+.. list-table:: Systematic error at tt from the tables against the schematic
+   :header-rows: 1
+   :widths: 30 18 18 14 20
+
+   * - Figure
+     - Tables
+     - ngspice
+     - Ratio
+     - State
+   * - IX at 4 uA
+     - 0.00196 uA
+     - 0.00194 uA
+     - 1.01
+     - within 1.5
+   * - IX at 8 uA
+     - 0.00293 uA
+     - 0.00237 uA
+     - 1.23
+     - within 1.5
+   * - IX at 12 uA
+     - 0.00308 uA
+     - 0.00230 uA
+     - 1.34
+     - within 1.5
+   * - IX at 20 uA
+     - -0.00116 uA
+     - -0.00049 uA
+     - 2.34
+     - listed miss
+   * - copy 3 at 4 uA
+     - 0.00281 uA
+     - 0.00297 uA
+     - 0.94
+     - within 1.5
+   * - copy 3 at 8 uA
+     - 0.00514 uA
+     - 0.00465 uA
+     - 1.10
+     - within 1.5
+   * - copy 3 at 12 uA
+     - 0.00749 uA
+     - 0.00633 uA
+     - 1.18
+     - within 1.5
+   * - copy 3 at 20 uA
+     - 0.01176 uA
+     - 0.00983 uA
+     - 1.20
+     - within 1.5
+
+IX at 20 uA is a listed miss. At 22 uA iin sits within a few mV of the 0.68 V
+of ix, so the error is the small difference of two nearly equal voltages, and
+the few mV by which the table's copier VSG differs from the schematic's
+decide it. Every error stays below 0.02 uA, a tenth of the bound of row 2.
 
 Layout
 ------
@@ -196,12 +326,16 @@ parts.
 - The mirror gates joined in poly between the two rows and contacted to one
   Metal1 rail, which runs to iin.
 - A row of five cascodes, each of four fingers, with a dummy at each end.
+  Each gate is contacted beyond the activ. Where the gate is shorter than the
+  contact's poly pad, as for the 0.25 um cascode, the pad starts 230 nm from
+  the activ and only the gate's own poly crosses that gap, because the kit
+  keeps a wider poly at least 70 nm from the activ.
 - Metal2 tracks over each row and Metal1 wires in a channel at the left.
 - A closed ntap guard ring tied to vdd around everything, inside one NWell.
 
 Pins are labelled on Metal2 (iin, icp1 to icp3 and ix), on Metal1 (vcp) and on
-the ring's Metal1 (vdd). The signoff run at commit f215c43 passed drc, lvs and
-pex on copier4 and gave copier4.area_um2 = 801 um2, against the 10000 um2 of
+the ring's Metal1 (vdd). The signoff run at commit COMMIT passed drc, lvs and
+pex on copier4 and gave copier4.area_um2 = 891 um2, against the 10000 um2 of
 the whole folder.
 
 tests/test_layout.py reads the GDS that fukara build writes and extracts its
@@ -297,12 +431,12 @@ The bounds come from the budgets of the folder.
 Results
 -------
 
-The tables below are from the signoff run of commit 3687e53, on the extracted
-copier4 with the 25 um2 copier devices of the sizing record. The three
+The tables below are from the signoff run of commit COMMIT, on the extracted
+copier4 with the copier of 22.4 um by 1.4 um of the sizing record. The three
 comparator copies agree with each other within 1 fA at every point, so they
 share one line.
 
-.. list-table:: Mirror error in uA, signoff run at commit 3687e53
+.. list-table:: Mirror error in uA, signoff run at commit COMMIT
    :header-rows: 1
 
    * - Figure
@@ -313,63 +447,63 @@ share one line.
      - fs
      - Bound
    * - IX at 4 uA
-     - 0.0025
-     - 0.0055
-     - 0.0046
-     - 0.0059
-     - 0.0016
-     - +-0.2
-   * - IX at 8 uA
-     - 0.0031
-     - 0.0039
-     - 0.0070
-     - 0.0058
-     - 0.0020
-     - +-0.2
-   * - IX at 12 uA
+     - 0.0021
+     - 0.0022
+     - 0.0042
      - 0.0036
      - 0.0013
-     - 0.0092
-     - 0.0056
+     - +-0.2
+   * - IX at 8 uA
+     - 0.0024
+     - 0.0009
+     - 0.0063
+     - 0.0039
+     - 0.0015
+     - +-0.2
+   * - IX at 12 uA
      - 0.0023
+     - -0.0019
+     - 0.0083
+     - 0.0039
+     - 0.0009
      - +-0.2
    * - IX at 20 uA
-     - 0.0036
-     - -0.0049
-     - 0.0132
-     - 0.0063
-     - 0.0010
+     - -0.0005
+     - -0.0169
+     - 0.0115
+     - 0.0028
+     - -0.0050
      - +-0.2
    * - copies 1 to 3 at 4 uA
-     - 0.0032
-     - 0.0067
-     - 0.0054
-     - 0.0067
+     - 0.0031
+     - 0.0037
+     - 0.0053
+     - 0.0046
      - 0.0024
      - +-0.1
    * - copies 1 to 3 at 8 uA
-     - 0.0048
-     - 0.0063
-     - 0.0087
-     - 0.0074
-     - 0.0038
+     - 0.0047
+     - 0.0039
+     - 0.0086
+     - 0.0060
+     - 0.0040
      - +-0.1
    * - copies 1 to 3 at 12 uA
-     - 0.0066
-     - 0.0055
+     - 0.0063
+     - 0.0037
      - 0.0121
-     - 0.0085
-     - 0.0054
+     - 0.0076
+     - 0.0055
      - +-0.1
    * - copies 1 to 3 at 20 uA
-     - 0.0105
-     - 0.0066
-     - 0.0189
-     - 0.0125
-     - 0.0090
+     - 0.0098
+     - 0.0010
+     - 0.0193
+     - 0.0114
+     - 0.0084
      - +-0.1
 
-.. list-table:: Headroom of the IX stack at 20 uA, signoff run at commit 3687e53
+.. list-table:: Headroom of the IX stack at 20 uA, signoff run at commit COMMIT
    :header-rows: 1
 
    * - Figure
@@ -380,91 +514,91 @@ share one line.
      - fs
      - Bound
    * - IX error, out at 0.54 V (uA)
-     - 0.01458
-     - 0.006584
-     - 0.02566
-     - 0.01618
-     - 0.0139
+     - 0.01634
+     - 0.001024
+     - 0.02888
+     - 0.01668
+     - 0.01692
      - +-0.2
    * - IX error, out at 0.58 V (uA)
-     - 0.01204
-     - 0.002136
-     - 0.02369
-     - 0.01394
-     - 0.0109
+     - 0.01228
+     - -0.006249
+     - 0.02597
+     - 0.01337
+     - 0.0116
      - +-0.2
    * - IX error, out at 0.62 V (uA)
-     - 0.009085
-     - -0.003938
-     - 0.02147
-     - 0.01131
-     - 0.007427
+     - 0.007696
+     - -0.01572
+     - 0.02279
+     - 0.009612
+     - 0.005597
      - +-0.2
    * - IX error, out at 0.66 V (uA)
-     - 0.005719
-     - -0.01256
-     - 0.01904
-     - 0.00828
-     - 0.003502
+     - 0.002619
+     - -0.02847
+     - 0.01939
+     - 0.005422
+     - -0.001017
      - +-0.2
    * - cascode vds - vdsat, out at 0.54 V (mV)
-     - 284.4
-     - 124.6
-     - 407.9
-     - 263.4
-     - 304.5
+     - 282.9
+     - 121.2
+     - 409.1
+     - 260.9
+     - 304.6
      - at least 0
    * - cascode vds - vdsat, out at 0.58 V (mV)
-     - 244.6
-     - 84.93
-     - 368.1
-     - 223.7
-     - 264.7
+     - 243.4
+     - 81.91
+     - 369.5
+     - 221.4
+     - 265
      - at least 0
    * - cascode vds - vdsat, out at 0.62 V (mV)
-     - 204.8
-     - 45.4
-     - 328.3
-     - 183.9
-     - 225
+     - 204
+     - 42.72
+     - 330
+     - 181.9
+     - 225.5
      - at least 0
    * - cascode vds - vdsat, out at 0.66 V (mV)
-     - 165.1
-     - 6.084
-     - 288.5
-     - 144.2
-     - 185.2
+     - 164.4
+     - 3.804
+     - 290.4
+     - 142.5
+     - 186.1
      - at least 0
    * - copier vds - vdsat, out at 0.54 V (mV)
-     - 66.87
-     - 31.88
-     - 115.4
-     - 88.53
-     - 46.18
+     - 52.57
+     - 19
+     - 98.72
+     - 74.91
+     - 30.79
      - at least 0
    * - copier vds - vdsat, out at 0.58 V (mV)
-     - 66.44
-     - 31.2
-     - 115
-     - 88.08
-     - 45.77
+     - 51.85
+     - 17.98
+     - 98.09
+     - 74.16
+     - 30.1
      - at least 0
    * - copier vds - vdsat, out at 0.62 V (mV)
-     - 65.95
-     - 30.32
-     - 114.6
-     - 87.56
-     - 45.32
+     - 50.66
+     - 16.72
+     - 97.42
+     - 73.35
+     - 29.36
      - at least 0
    * - copier vds - vdsat, out at 0.66 V (mV)
-     - 65.41
-     - 29
-     - 114.2
-     - 86.97
-     - 44.81
+     - 50.23
+     - 15
+     - 96.72
+     - 72.45
+     - 28.55
      - at least 0
 
-.. list-table:: Step settling of IX into 0.16 uA, signoff run at commit 3687e53
+.. list-table:: Step settling of IX into 0.16 uA, signoff run at commit COMMIT
    :header-rows: 1
 
    * - Figure
@@ -475,81 +609,123 @@ share one line.
      - fs
      - Bound
    * - rise settling, Ika 0 uA (ns)
-     - 31.2
-     - 35.3
-     - 26.9
-     - 31.1
-     - 31.5
+     - 44.2
+     - 50.2
+     - 38.4
+     - 43.7
+     - 44.8
      - at most 14
    * - rise settling, Ika 2 uA (ns)
-     - 20.6
-     - 24.6
-     - 18.3
-     - 20.8
-     - 20.7
+     - 32.5
+     - 38.5
+     - 28.9
+     - 32.5
+     - 32.8
      - at most 14
    * - rise settling, Ika 4 uA (ns)
-     - 19.2
-     - 22.9
-     - 17.0
-     - 19.2
-     - 19.4
+     - 30.5
+     - 36.3
+     - 27.0
+     - 30.3
+     - 31.0
      - at most 14
    * - fall settling, Ika 0 uA (ns)
-     - 90.9
-     - 105.8
-     - 83.3
-     - 94.9
-     - 86.3
+     - 106.6
+     - 119.4
+     - 98.7
+     - 108.9
+     - 103.8
      - at most 8
    * - fall settling, Ika 2 uA (ns)
-     - 43.2
-     - 56.1
-     - 38.5
-     - 46.7
-     - 41.6
+     - 63.7
+     - 77.3
+     - 56.6
+     - 65.6
+     - 63.0
      - at most 8
    * - fall settling, Ika 4 uA (ns)
-     - 32.5
-     - 40.1
-     - 28.9
-     - 33.9
-     - 32.2
+     - 50.0
+     - 58.9
+     - 44.6
+     - 50.5
+     - 49.8
      - at most 8
    * - IX 8 ns after the falling edge, Ika 0 uA (uA)
-     - 5.4
-     - 6.3
-     - 4.7
-     - 5.4
-     - 5.3
+     - 7.7
+     - 8.7
+     - 7.0
+     - 7.7
+     - 7.7
      - at most 0.16
    * - IX 8 ns after the falling edge, Ika 2 uA (uA)
-     - 4.7
-     - 5.7
-     - 4.1
-     - 4.8
-     - 4.7
+     - 7.2
+     - 8.2
+     - 6.5
+     - 7.2
+     - 7.2
      - at most 0.16
    * - IX 8 ns after the falling edge, Ika 4 uA (uA)
-     - 4.2
-     - 5.1
-     - 3.6
-     - 4.2
-     - 4.2
+     - 6.8
+     - 7.8
+     - 6.0
+     - 6.7
+     - 6.8
      - at most 0.16
 
 The mismatch row ran 40 samples at tt and 1.08 V with the kit's mismatch
 library. Copy 3 against the input at 12 uA of signal and 2 uA of Ika, 14 uA in
-the copier, has a sigma of 0.137 uA (0.975 %) against the copier line of
-0.095 uA.
+the copier, has a sigma of 0.105 uA (0.752 %) against the copier line of
+0.095 uA. A 40-sample sigma scatters by about 11 %, so further draws were run
+with ``signoff sim signoff/folder4.toml copier_match --samples 200`` at the
+same commit.
+
+.. list-table:: Sigma of copy 3 at 14 uA, tt and 1.08 V
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Draw
+     - Netlist
+     - Samples
+     - Sigma
+   * - signoff run, seeds of the row
+     - extracted
+     - 40
+     - 0.105 uA
+   * - ``--seed 1000``
+     - extracted
+     - 200
+     - 0.085 uA
+   * - ``--seed 1000``
+     - schematic
+     - 200
+     - 0.102 uA
+   * - ``--seed 2000``
+     - extracted
+     - 200
+     - 0.0975 uA
+   * - ``--seed 2000``
+     - schematic
+     - 200
+     - 0.0964 uA
+   * - tests/cases/copier4_mismatch.sp, seeds 1 to 40
+     - schematic
+     - 40
+     - 0.0942 uA
+
+The prediction of the sizing record is 0.0941 uA. The root mean square of the
+four draws of 200 samples, 800 samples in all, is 0.0954 uA, 1.4 % above the
+prediction and 0.4 % above the copier line, well inside the scatter of about
+2.5 % that 800 samples still leave. The copier therefore sits on its line of
+the budget with no margin, and the 40-sample row can fall on either side of
+it.
 
 Keep-alive current
 ------------------
 
 The keep-alive current shortens both steps, because the gate line never
-starts from cut-off. At ss, 2 uA of Ika saves 10.7 ns of the rising step and
-50 ns of the falling step against no keep-alive, and 4 uA saves a further
-1.7 ns and 16 ns at the cost of another (N + 1) x 2 uA = 10 uA of supply
+starts from cut-off. At ss, 2 uA of Ika saves 11.8 ns of the rising step and
+42.1 ns of the falling step against no keep-alive, and 4 uA saves a further
+2.2 ns and 18.4 ns at the cost of another (N + 1) x 2 uA = 10 uA of supply
 current. Neither brings the falling step near 8 ns, because the gate line
 recharges only through the input device's own falling current. The sizing
 record keeps 2 uA.
@@ -557,8 +733,7 @@ record keeps 2 uA.
 Estimates against the bench
 ---------------------------
 
-src/fukara/predict.py holds three first-order estimates for the passive
-copier.
+src/fukara/predict.py holds three estimates for the passive copier.
 
 - Settling of a diode-connected mirror. The gate line C is charged by the
   difference of the input current and the input device's current, so the time
@@ -574,16 +749,15 @@ copier.
   adds (gm/ID A_VT)^2 / WL, A_beta^2 / WL and the W and L terms of its
   instances, where every finger is an instance of its own once extracted.
 
-The inputs are the first-order gate line of 875 fF from the sizing record,
-gm/ID of the input device of 9.62 at 22 uA at ss (tests/cases/copier4_op.sp)
-and 14.06 at 14 uA at tt and 1.08 V (tests/cases/copier4_mismatch.sp), both
-ngspice operating points of the schematic,
-and a slope factor n of 1.25 (gm/ID at 10 nA gives 1.23 at tt and 1.26 at ss,
-tests/cases/pmos_slope.sp). The off current of the copier at ss is 5.1 nA, the
-first point of the step without keep-alive. ``make first-order`` prints the
-estimates, and those below are from its run at commit 3a2d448.
+The inputs are the sizing record's gate line of 1132 fF and gm/ID of 8.11 at
+22 uA at ss, and gm/ID of 11.87 at 14 uA at tt, all from the tables, and a
+slope factor n of 1.25 (gm/ID at 10 nA gives 1.23 at tt and 1.26 at ss,
+tests/cases/pmos_slope.sp). The off current of the copier at ss is 4.0 nA,
+the first point of the step without keep-alive on the schematic.
+``make predictions`` prints the estimates. The bench figures are those of the
+signoff run of commit COMMIT in the section Results.
 
-.. list-table:: Estimates against the bench at ss, bench figures from the signoff run of commit 3687e53
+.. list-table:: Estimates against the bench at ss
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -593,62 +767,62 @@ estimates, and those below are from its run at commit 3a2d448.
      - Ratio
      - State
    * - rise settling, Ika 2 uA
-     - 25.3 ns
-     - 24.6 ns
-     - 1.03
-     - within 1.5
-   * - rise settling, Ika 4 uA
-     - 22.8 ns
-     - 22.9 ns
+     - 38.3 ns
+     - 38.5 ns
      - 0.99
      - within 1.5
+   * - rise settling, Ika 4 uA
+     - 34.7 ns
+     - 36.3 ns
+     - 0.95
+     - within 1.5
    * - rise settling from cut-off, no Ika
-     - 38.2 ns
-     - 35.3 ns
-     - 1.08
+     - 56.1 ns
+     - 50.2 ns
+     - 1.12
      - within 1.5
    * - fall settling, Ika 2 uA
-     - 66.0 ns
-     - 56.1 ns
-     - 1.18
+     - 95.0 ns
+     - 77.3 ns
+     - 1.23
      - within 1.5
    * - fall settling, Ika 4 uA
-     - 46.0 ns
-     - 40.1 ns
+     - 67.6 ns
+     - 58.9 ns
      - 1.15
      - within 1.5
    * - IX 8 ns after the falling edge, no Ika, n UT C / t
-     - 4.69 uA
-     - 6.28 uA
-     - 0.75
+     - 6.07 uA
+     - 8.71 uA
+     - 0.70
      - within 1.5
    * - fall settling, no Ika
-     - 254.6 ns
-     - 105.8 ns
-     - 2.41
+     - 342.3 ns
+     - 119.4 ns
+     - 2.87
      - listed miss
    * - sigma of copy 3 at 14 uA, tt and 1.08 V, 40 samples
-     - 0.888 %
-     - 0.975 %
-     - 0.91
+     - 0.672 %
+     - 0.752 %
+     - 0.89
      - within 1.5
 
-The settling estimates run up to 18 % long because they take the gate line at
-its first-order 875 fF, while the gate capacitance of the 20 copier units at
-ss falls from 846 fF at 22 uA to 481 fF at 2 uA. The falling step spends most
-of its time at low current, so it is hit hardest. The tail at 8 ns is 25 %
-short because IX is still near 6 uA there, in moderate inversion, where gm/ID
-lies below the 1 / (n UT) of the tail formula. The sigma of 40 extracted
-samples scatters by about 11 % around its true value, and 40 samples of the
-schematic in tests/test_copier_bench.py give 0.887 % against the estimate's
-0.888 %.
+The settling estimates run up to 23 % long because they take the gate line at
+its value at 22 uA, 1132 fF, while the gate capacitance of the 20 copier units
+at ss falls to about 703 fF at 2 uA (the ss table). The falling step spends
+most of its time at low current, so it is hit hardest. The tail at 8 ns is
+30 % short because IX is still near 8.7 uA there, in moderate inversion,
+where gm/ID lies below the 1 / (n UT) of the tail formula. The sigma of 40
+extracted samples scatters by about 11 % around its true value, and 40
+samples of the schematic in tests/test_copier_bench.py give 0.673 % against
+the estimate's 0.672 %.
 
 tests/test_copier_bench.py repeats every comparison of this table against the
 schematic at ss on each run of the tests, and fails when an estimate lies more
 than a factor of 1.5 from the bench. The listed miss stays in as an expected
 failure. With no keep-alive IX is still falling at the end of the 200 ns
-level, about 0.2 uA above zero, so the bench settles against that moving final
-value, while the estimate settles against zero.
+level, so the bench settles against that moving final value, while the
+estimate settles against zero.
 
 The same tests compare the post script's settling figures with ngspice's own
 meas on the same step (tests/cases/copier4_step_meas.sp, within 0.05 ns), and
@@ -658,28 +832,24 @@ point (within 1 mV).
 Rows 2, 3 and 5 at ss
 ---------------------
 
-The passive copier of this record meets its share of row 2 but cannot meet
-rows 3 and 5 together at ss.
+The passive copier of this record meets its share of row 2 and, by
+prediction, its line of row 3, but it cannot meet row 5.
 
-- Row 2. With 20 uA of signal at ss, IX is 0.004 uA from the input at
-  out = 0.62 V, and no corner or out voltage moves it by more than 0.026 uA.
-  The cascode keeps 45 mV and the copier device 30 mV above vdsat at ss with
-  out at 0.62 V, and the cascode still keeps 6 mV at 0.66 V. These margins
+- Row 2. With 20 uA of signal at ss, IX is 0.016 uA from the input at
+  out = 0.62 V, and no corner or out voltage moves it by more than 0.029 uA.
+  The cascode keeps 43 mV and the copier device 17 mV above vdsat at ss with
+  out at 0.62 V, and the cascode still keeps 4 mV at 0.66 V. These margins
   rest on vcp from an ideal source at vdd - 0.72 V, and the bias cell must
   deliver them.
-- Row 3. Copy 3 has a sigma of 0.137 uA over 40 samples against the copier
-  line of 0.095 uA, 0.042 uA short. The estimate, 0.124 uA, needs the gate
-  area to grow by (0.124 / 0.095)^2 = 1.7, to about 42 um2 a device, in line
-  with the 41 um2 of the breakpoint budget.
-- Row 5. IX settles in 24.6 ns at ss with 2 uA of Ika against its share of
-  14 ns, 10.6 ns short (8.9 ns with 4 uA). At 41 um2 a device the gate line
-  grows to about 1.44 pF and gm/ID at 22 uA rises to about 11.5 (the EKV
-  interpolation with the inversion coefficient scaled by 25 / 41). The
-  estimate then gives 35.5 ns, about 34.5 ns after the ratio of the table
-  above, which is about 20 ns short. The regulated input must
-  therefore make IX about 2.5 times faster at ss than the passive copier of
-  41 um2 devices.
-- The falling stretch. IX settles in 56.1 ns at ss with 2 uA of Ika against
+- Row 3. The predicted sigma of copy 3 is 0.094 uA against the copier line of
+  0.095 uA. The draws of the section Results scatter around it, and the
+  40-sample row copier_copy3_sigma of the signoff run gives 0.105 uA, so the
+  stretch row stays pending until the regulated input is drawn and the draw
+  is judged again.
+- Row 5. IX settles in 38.5 ns at ss with 2 uA of Ika against its share of
+  14 ns, 24.5 ns short. The regulated input must therefore make IX about 2.7
+  times faster at ss than this passive copier.
+- The falling stretch. IX settles in 77.3 ns at ss with 2 uA of Ika against
   8 ns.
 
 What the bench leaves out: the bias cell (vcp is ideal), the comparator nodes'

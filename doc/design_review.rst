@@ -8,12 +8,13 @@ each. Where a cover is still to come, the last column names the step of the
 order of work in fukara architecture (section Order of work) in which it will
 land, by a short form of that step's title.
 
-In this release only the copier cell copier4 is built. It comes with its sizing
-record, a netlist writer, a layout generator, signoff DRC, LVS and extraction
-of copier4, and the copier cell bench, which signoff runs on the extracted
-copier4 at every corner and over 40 mismatch samples (doc/copier.rst, section
-Cell bench). The figures named below come from the signoff run of commit
-3687e53.
+In this release only the copier cell copier4 is built. It comes with the
+device tables of fukara chars (doc/chars.rst), its sizing record from fukara
+size folder, a netlist writer, a layout generator, signoff DRC, LVS and
+extraction of copier4, and the copier cell bench, which signoff runs on the
+extracted copier4 at every corner and over 40 mismatch samples (doc/copier.rst,
+section Cell bench). The figures named below come from the signoff run of
+commit COMMIT.
 
 Findings of the design review
 -----------------------------
@@ -53,8 +54,8 @@ Findings of the design review
        copier device, and row 5 is the row at risk if no point closes all four.
      - Partly covered. The copier cell bench settles IX into 0.16 uA on the
        extracted copier4 at every corner for keep-alive currents of 0, 2 and
-       4 uA, and at ss takes 35.3, 24.6 and 22.9 ns, which confirms the
-       finding (rows copier_settle_rise_ka0 to _ka4, pending). The settling
+       4 uA, and at ss takes 50.2, 38.5 and 36.3 ns with the copier sized for
+       row 3, which confirms the finding (rows copier_settle_rise_ka0 to _ka4, pending). The settling
        estimate of predict.py is compared with it in tests/test_copier_bench.py.
        The regulated input lands in the regulated copier input step and row 5
        in the step and sine benches step.
@@ -67,10 +68,12 @@ Findings of the design review
      - The sizing keeps copier Vdsat plus cascode Vdsat plus 50 mV within
        0.46 V at ss. This moves the copier to a gm/ID near 12 and raises its
        area, a cost carried by the settling and breakpoint budgets.
-     - Partly covered. The copier cell bench forces out to 0.54, 0.58, 0.62
-       and 0.66 V at 20 uA on the extracted copier4 at every corner. At ss
-       and 0.62 V IX is 0.004 uA from the input, with 45 mV of vds - vdsat on
-       the cascode and 30 mV on the copier device (rows
+     - Partly covered. fukara size folder holds the stack within 0.46 V at ss
+       from the tables (449.9 mV predicted, 450.5 mV in the schematic's
+       operating point, doc/copier.rst). The copier cell bench forces out to
+       0.54, 0.58, 0.62 and 0.66 V at 20 uA on the extracted copier4 at every
+       corner. At ss and 0.62 V IX is 0.016 uA from the input, with 43 mV of
+       vds - vdsat on the cascode and 17 mV on the copier device (rows
        copier_ix_error_out540 to copier_device_margin_out660, all met). vcp
        comes from an ideal source, so row 2 at ss with the bias cell lands in
        the folder4 assembly step.
@@ -96,12 +99,13 @@ Findings of the design review
      - The total sigma at the third breakpoint is held to 0.110 uA, split into
        0.75 % for the copier pair, 0.4 % for the scaler pair and 0.035 uA for
        the comparator.
-     - Partly covered for the copier line. The copier cell bench gives a sigma
-       of copy 3 against the input of 0.137 uA over 40 extracted samples at
-       12 uA plus 2 uA of Ika, against the 0.095 uA line (row
-       copier_copy3_sigma, pending). The estimate with the W and L terms gives
-       0.124 uA, and tests/test_copier_bench.py compares it with 40 schematic
-       samples. The predicted sigma of each breakpoint against row 3 lands in
+     - Partly covered for the copier line. fukara size folder sizes the
+       copier for a predicted sigma of copy 3 of 0.094 uA at 12 uA plus 2 uA
+       of Ika, with the W and L terms, against the 0.095 uA line. The copier
+       cell bench gives 0.105 uA over 40 extracted samples (row
+       copier_copy3_sigma, pending), and four further draws of 200 samples
+       give 0.095 uA together. tests/test_copier_bench.py compares the
+       prediction with 40 schematic samples. The predicted sigma of each breakpoint against row 3 lands in
        the mismatch rows and faults step, with other seeds scored outside CI.
    * - R6
      - high
@@ -137,8 +141,11 @@ Findings of the design review
        and 5 are computed on that one device.
      - Partly covered. The copier cell bench shows the three comparator
        copies and IX of equal size agreeing within 0.02 uA of the input at
-       every corner. The joint table and its comparison with the copier cell
-       bench land in the chars and sizing step.
+       every corner. fukara size folder sizes that one device for the stack
+       at ss and the sigma at 14 uA together, and its predictions of the gate
+       line, the stack, the systematic errors and the sigma are compared with
+       ngspice in doc/copier.rst. Row 1 joins the sizing with the supply row
+       in the folder4 assembly step.
    * - R9
      - medium
      - The chars command as planned wrote NMOS tables at 27 C only. The
@@ -147,8 +154,10 @@ Findings of the design review
      - chars writes tables for both devices by default, each at the
        temperature and supply of the locked corner of its process. size
        refuses to start when a table is missing and names that table.
-     - Not covered yet. The chars and sizing step, with a test in which size
-       receives only the NMOS table and must stop with a message naming sg13_lv_pmos.
+     - Covered. fukara chars writes both devices at mos_tt, mos_ss and mos_ff
+       by default, at 27 C and 1.2 V, 125 C and 1.08 V, and -40 C and 1.32 V
+       (doc/chars.rst). tests/test_size.py gives size only the NMOS tables,
+       and size stops with a message naming sg13_lv_pmos and writes nothing.
    * - R10
      - medium
      - Halving the copier devices speeds up settling at ss without changing
@@ -171,9 +180,9 @@ Findings of the design review
        reach for a 1 pF gate, and the analysis is recorded in either case.
      - Partly covered. The copier cell bench prints the falling settling and
        IX 8 ns after the falling edge at every corner for keep-alive currents
-       of 0, 2 and 4 uA. At ss IX is still 6.28 uA after 8 ns with no
-       keep-alive, against 4.69 uA from n UT C / t (make first-order at commit
-       3a2d448), and settles in 56.1 ns with
+       of 0, 2 and 4 uA. At ss IX is still 8.71 uA after 8 ns with no
+       keep-alive, against 6.07 uA from n UT C / t (make predictions at
+       commit COMMIT), and settles in 77.3 ns with
        2 uA (rows copier_settle_fall_ka0 to copier_ix_fall8_ka4, pending). The
        folder's step bench lands in the step and sine benches step.
    * - R12
@@ -284,10 +293,13 @@ the part of R15 that concerns the passive copier touch what is built.
        50 um2 and Zt to at least 200 kOhm, for 0.106 uA in all. The gate line
        grows to about 1.5 pF, and rows 3 and 5 are traded openly in the
        sizing record.
-     - Partly covered. The copier cell bench gives 0.137 uA over 40 extracted
-       samples at 14 uA (row copier_copy3_sigma, pending), and the estimate
-       gives 0.124 uA, which confirms the finding. The 41 um2 copier lands
-       with the sizing from gm/ID tables in the chars and sizing step.
+     - Partly covered. fukara size folder sizes the copier from the tables at
+       14 uA and tt, where it runs at gm/ID 11.9, and chooses 22.4 um by
+       1.4 um (31.4 um2) for a predicted 0.094 uA. The gate line is 1.15 pF
+       at ss in the schematic. The copier cell bench gives 0.105 uA over 40
+       extracted samples (row copier_copy3_sigma, pending) and 0.095 uA over
+       four further draws of 200 samples. The trade with row 5 is in
+       doc/copier.rst, section Rows 3 and 5.
    * - R15
      - high
      - At ss the input device has a gm of 219 uS at 22 uA and the gate line
@@ -305,8 +317,8 @@ the part of R15 that concerns the passive copier touch what is built.
        20 uA with 0 pF is named as the expected worst case of phase margin.
      - Not covered yet. The regulated copier input step, with the copier
        study of at least two candidates.
-       The passive copier it must beat settles IX in 24.6 ns at ss with 2 uA
-       of Ika on the copier cell bench.
+       The passive copier it must beat settles IX in 38.5 ns at ss with 2 uA
+       of Ika on the copier cell bench, with the copier sized for row 3.
    * - R16
      - high
      - Comparator 1 at ss, 1.08 V and 125 C carries 16 uA of excess at 20 uA

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from doctables import list_table, quantity
-from fukara import kit, measure, predict, record, spice
+from fukara import kit, measure, predict, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches/copier_post.py"
@@ -61,10 +61,11 @@ def operating_point(tmp_path_factory, cell):
 
 
 @pytest.fixture(scope="module")
-def line(operating_point):
-    sized = record.load(ROOT / "designs/folder4/sized.json")
-    return predict.GateLine(predict.copier_gate_cap_ff(sized), operating_point["gm_id_input"], 22.0,
-                            predict.PMOS_SLOPE_FACTOR, kit.CORNERS["ss"].temp)
+def line(committed):
+    predicted = committed.predicted
+    return predict.GateLine(predicted["copier_gate_cap_ss_ff"], predicted["copier_gm_id_ss"],
+                            committed.targets["copier_current_ua"], predict.PMOS_SLOPE_FACTOR,
+                            kit.CORNERS["ss"].temp)
 
 
 def test_every_figure_is_printed(bench):
@@ -200,18 +201,18 @@ def samples(tmp_path_factory, cell):
                      mismatch=True)
 
 
-def pair_sigma_pct(samples):
-    copier = record.load(ROOT / "designs/folder4/sized.json").groups["copier"]
-    device = (copier, samples["gm_id_input"])
-    return predict.pair_sigma_pct(device, device)
+def test_pair_sigma_against_mismatch_samples(committed, samples):
+    predicted = committed.predicted["copy3_sigma_pct"]
+    assert within_miss(predicted, samples["copy3_sigma_pct"])
+    assert not within_miss(2 * predicted, samples["copy3_sigma_pct"])
 
 
-def test_pair_sigma_against_mismatch_samples(samples):
-    assert within_miss(pair_sigma_pct(samples), samples["copy3_sigma_pct"])
+def test_gm_id_at_the_breakpoint_against_mismatch_samples(committed, samples):
+    assert committed.predicted["copier_gm_id_breakpoint_tt"] == pytest.approx(samples["gm_id_input"], rel=0.02)
 
 
 @pytest.fixture(scope="module")
-def estimates(bench, line, samples):
+def estimates(bench, line, committed):
     folder, _ = bench
     off_ua = 1e6 * measure.read_wrdata(folder / "step_ka0.txt", 2).columns[1][0]
     return {
@@ -222,12 +223,12 @@ def estimates(bench, line, samples):
         "fall settling, Ika 4 uA": predict.fall_settling_ns(line, 24.0, 4.0, 0.16),
         "IX 8 ns after the falling edge, no Ika, n UT C / t": predict.falling_tail_ua(line, 8.0),
         "fall settling, no Ika": predict.fall_settling_ns(line, 20.0, 0.0, 0.16),
-        "sigma of copy 3 at 14 uA, tt and 1.08 V, 40 samples": pair_sigma_pct(samples),
+        "sigma of copy 3 at 14 uA, tt and 1.08 V, 40 samples": committed.predicted["copy3_sigma_pct"],
     }
 
 
 def test_doc_estimates_are_this_run(estimates):
-    title = "Estimates against the bench at ss, bench figures from the signoff run of commit 3687e53"
+    title = "Estimates against the bench at ss"
     header, *rows = list_table(ROOT / "doc/copier.rst", title)
     assert header == ["Figure", "Estimate", "Bench", "Ratio", "State"]
     assert [row[0] for row in rows] == list(estimates)
@@ -240,18 +241,14 @@ def test_doc_estimates_are_this_run(estimates):
 
 
 def test_quoted_estimates(bench, line, estimates, operating_point, samples):
-    """Prints the estimates and their inputs; make first-order shows them."""
+    """Prints the estimates and their inputs; make predictions shows them."""
     _, printed = bench
-    print(f"gate line {predict.copier_gate_cap_ff(record.load(ROOT / 'designs/folder4/sized.json')):g} fF, "
-          f"gm/ID of the input at 22 uA, ss: {operating_point['gm_id_input']:.3f}, "
+    print(f"gate line {line.cap_ff:g} fF and gm/ID {line.gm_id:g} at {line.at_ua:g} uA, ss, from the record; "
+          f"schematic gm/ID of the input at 22 uA, ss: {operating_point['gm_id_input']:.3f}, "
           f"at 14 uA, tt, 1.08 V: {samples['gm_id_input']:.3f}")
     for figure, value in estimates.items():
         print(f"{figure}: {value:.4g}")
-    sized = record.load(ROOT / "designs/folder4/sized.json")
-    grown = 41.0 / sized.groups["copier"].area_um2
-    wider = predict.GateLine(line.cap_ff * grown, line.gm_id_at(22.0 / grown), 22.0, line.slope_factor, line.temp_c)
-    print(f"copier of 41 um2 devices: gate line {wider.cap_ff:.0f} fF, gm/ID at 22 uA {wider.gm_id:.2f}, "
-          f"rise settling with Ika 2 uA {predict.rise_settling_ns(wider, 2.0, 22.0, 0.16):.4g} ns")
     for name in sorted(printed):
         print(f"schematic bench at ss, {name}: {printed[name]:.4g}")
-    print(f"schematic copy 3 sigma over 40 samples: {samples['copy3_sigma_pct']:.4g} %")
+    print(f"schematic copy 3 over 40 samples: sigma {samples['copy3_sigma_pct']:.4g} %, "
+          f"mean {samples['copy3_mean_pct']:.4g} %")

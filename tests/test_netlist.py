@@ -28,8 +28,8 @@ def parsed(text: str) -> tuple[list[str], Counter]:
 @pytest.fixture
 def two_folds(record_data):
     record_data["folds"] = 2
-    for group in ("copier", "copier_cascode"):
-        record_data["groups"][group]["units"] = 1
+    record_data["groups"]["copier"].update(w_um=6.25, l_um=1.0, fingers=2, units=1)
+    record_data["groups"]["copier_cascode"].update(w_um=25.0, l_um=0.5, fingers=4, units=1)
     return record.parse(record_data)
 
 

@@ -3,30 +3,58 @@ import math
 import pytest
 
 from fukara import predict, record
+from fukara.chars import Point
 
 
-def test_vdsat():
-    assert predict.vdsat_v(12.0) == pytest.approx(2 / 12, abs=1e-9)
+def point(vgs=0.5, gm_id=10.0, gds_id=0.2, cgg_per_w=7.0):
+    return Point(vgs, 1.0, gm_id, gds_id, cgg_per_w, 200.0)
 
 
-@pytest.mark.parametrize("gm_id", [0, -1])
-def test_vdsat_refused(gm_id):
-    with pytest.raises(predict.PredictError, match="gm_id"):
-        predict.vdsat_v(gm_id)
+class FlatTable:
+    """A table whose every lookup returns one point, for checking the equations by hand."""
+
+    def __init__(self, copier_point, cascode_point, copier_l_um):
+        self.points = {copier_l_um: copier_point}
+        self.other = cascode_point
+        self.calls = []
+
+    def at_current(self, l_um, vds_v, id_per_w_ua_um):
+        self.calls.append((l_um, round(vds_v, 6), id_per_w_ua_um))
+        return self.points.get(l_um, self.other)
 
 
-def test_gate_cap_counts_every_device_and_unit(record_data):
+def test_gate_line_counts_every_device_and_unit(record_data):
     record_data["folds"] = 2
     record_data["groups"]["copier"].update(w_um=5.0, l_um=0.5, units=3)
-    # three devices of three units of 2.5 um2
-    expected = 3 * 7.5 * predict.CGG_FF_PER_UM2
-    assert predict.copier_gate_cap_ff(record.parse(record_data)) == pytest.approx(expected, rel=1e-9)
+    # three devices of three units of 5 um at 7 fF/um
+    assert predict.gate_line_ff(record.parse(record_data), point()) == pytest.approx(3 * 15 * 7.0, rel=1e-9)
 
 
-@pytest.mark.parametrize("copier, cascode, volts", [(12.5, 25, 0.35), (25, 12.5, 0.35), (10, 20, 0.425)])
-def test_ix_stack(copier, cascode, volts):
-    # at ss gm/ID is 0.8 of its value at tt: 12.5 becomes 10 (200 mV), 25 becomes 20 (100 mV)
-    assert predict.ix_stack_ss_v(copier, cascode) == pytest.approx(volts, abs=1e-9)
+def test_copy_error_by_hand(committed):
+    copier_l = committed.groups["copier"].l_um
+    table = FlatTable(point(vgs=0.45, gds_id=0.15), point(vgs=0.4, gm_id=15.0, gds_id=0.6), copier_l)
+    branch = predict.copier_branch(committed, table, 14.0, 1.2, 0.6, 0.25)
+    # iin at 1.2 - 0.45 = 0.75 V, 0.15 V above out; 14 uA x 0.15 / V x (0.6 / 15) x 0.15 V
+    assert branch.input_v == pytest.approx(0.75, abs=1e-12)
+    assert branch.cascode_vsd_v == pytest.approx(1.2 - 0.25 - 0.6, abs=1e-12)
+    assert predict.copy_error_ua(branch) == pytest.approx(14 * 0.15 * 0.04 * 0.15, rel=1e-9)
+    copier_w = committed.groups["copier"].total_w_um
+    assert (copier_l, 0.25, 14.0 / copier_w) in table.calls
+
+
+def test_copy_error_sense(committed):
+    copier_l = committed.groups["copier"].l_um
+    table = FlatTable(point(vgs=0.45), point(vgs=0.4, gm_id=15.0, gds_id=0.6), copier_l)
+    # an output below iin carries more current than the input, one above it less
+    low = predict.copier_branch(committed, table, 14.0, 1.2, 0.6, 0.25)
+    high = predict.copier_branch(committed, table, 14.0, 1.2, 0.9, 0.25)
+    assert predict.copy_error_ua(low) > 0 > predict.copy_error_ua(high)
+
+
+def test_copier_branch_refuses_no_current(committed):
+    table = FlatTable(point(), point(), committed.groups["copier"].l_um)
+    with pytest.raises(predict.PredictError, match="current_ua"):
+        predict.copier_branch(committed, table, 0.0, 1.2, 0.6, 0.25)
 
 
 UT_27C = 8.617333262e-5 * 300.15

@@ -5,18 +5,118 @@ import click
 from rich.console import Console
 from rich.table import Table
 
-from fukara import kit, layout, netlist, rings
+from fukara import chars, kit, layout, netlist, rings, size, spice
 from fukara.record import RecordError, load, write_atomic
 
 
 def _fail(message: str) -> None:
-    Console(stderr=True, highlight=False).print(f"fukara: {message}", markup=False, soft_wrap=True)
+    Console(stderr=True, highlight=False, emoji=False).print(f"fukara: {message}", markup=False, soft_wrap=True)
     sys.exit(2)
 
 
 @click.group()
 def main():
     """Sizing and views of current-mode folding front ends on IHP SG13G2."""
+
+
+@main.command("chars")
+@click.option("--device", "devices", multiple=True, help="a device of the kit, both sg13_lv devices when left out")
+@click.option("--corners", default=",".join(chars.DEFAULT_CORNERS), show_default=True,
+              help="the models' sections, comma-separated, each run at its locked corner's temperature and supply")
+@click.option("--out", "out_dir", default=Path("tables"), type=click.Path(path_type=Path), show_default=True,
+              help="folder of the tables")
+@click.option("--build", "build_dir", default=Path("build/chars"), type=click.Path(path_type=Path),
+              show_default=True, help="folder of the ngspice runs, one folder a run")
+@click.option("--jobs", type=click.IntRange(min=1), default=None,
+              help="ngspice runs at once, at most the cores of this machine (the default)")
+def chars_command(devices, corners: str, out_dir: Path, build_dir: Path, jobs: int | None):
+    """Write gm/ID, ID/W, gds/ID, Cgg/W and vdsat tables of each device at each corner."""
+    devices = list(devices) or list(kit.DEVICES)
+    sections = [name.strip() for name in corners.split(",") if name.strip()]
+    if not sections:
+        _fail("corners: no corner named")
+    command = "fukara chars " + " ".join(
+        [f"--device {device}" for device in devices] + [f"--corners {','.join(sections)}"])
+    try:
+        for device in devices:
+            chars.check_device(device)
+        known = chars.kit_sections()
+        for section in sections:
+            chars.corner_of(section, known)
+    except (chars.CharsError, kit.KitError) as error:
+        _fail(str(error))
+    from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, TimeElapsedColumn
+    columns = (TextColumn("{task.description}"), BarColumn(), MofNCompleteColumn(), TimeElapsedColumn())
+    with Progress(*columns, console=Console(stderr=True, emoji=False)) as progress:
+        task = progress.add_task("chars runs", total=len(devices) * len(sections))
+
+        def done(item):
+            progress.update(task, advance=1, description=f"chars runs, last {item[0]} {item[1]}")
+
+        try:
+            paths = chars.run(devices, sections, out_dir, build_dir, command, jobs, done)
+        except (chars.CharsError, spice.SpiceError, kit.KitError) as error:
+            progress.stop()
+            _fail(f"{error}; no table was written")
+    table = Table("table", "points")
+    for path in paths:
+        table.add_row(str(path), str(sum(1 for _ in path.open()) - 2))
+    Console(highlight=False, emoji=False).print(table)
+
+
+def _microamps(text: str) -> float:
+    """A current written as 4u, 4e-6 or 4uA, in uA."""
+    value = text.strip().removesuffix("A").removesuffix("a")
+    scale = 1.0
+    if value[-1:] in ("u", "n"):
+        scale = 1.0 if value[-1] == "u" else 1e-3
+        value = value[:-1]
+    else:
+        scale = 1e6
+    try:
+        return float(value) * scale
+    except ValueError:
+        raise click.BadParameter(f"{text!r} is not a current such as 4u") from None
+
+
+@main.group("size")
+def size_group():
+    """Size a block from the gm/ID tables and write its sizing record."""
+
+
+@size_group.command("folder")
+@click.option("--folds", type=int, required=True, help="N, the number of folds")
+@click.option("--fold-current", "fold_current", required=True, help="IF, the fold current, such as 4u")
+@click.option("--vdd", type=float, required=True, help="the nominal supply in V")
+@click.option("--keep-alive", "keep_alive", default="2u", show_default=True,
+              help="Ika, the keep-alive current added to the copier's input")
+@click.option("--tables", "table_dir", default=Path("tables"), type=click.Path(path_type=Path), show_default=True,
+              help="folder of the tables that fukara chars writes")
+@click.option("--out", "out_path", default=Path("designs/folder4/sized.json"), type=click.Path(path_type=Path),
+              show_default=True, help="the sizing record to write")
+def size_folder(folds: int, fold_current: str, vdd: float, keep_alive: str, table_dir: Path, out_path: Path):
+    """Size the folder's copier and its cascode and write the sizing record."""
+    try:
+        request = size.Request(folds, _microamps(fold_current), vdd, _microamps(keep_alive))
+    except click.BadParameter as error:
+        _fail(f"fold-current or keep-alive: {error.message}")
+    command = f"fukara size folder --folds {folds} --fold-current {fold_current} --vdd {vdd:g}"
+    if request.keep_alive_ua != 2.0:
+        command += f" --keep-alive {keep_alive}"
+    try:
+        sized = size.folder(request, table_dir, command)
+    except (size.SizeError, chars.CharsError, RecordError, kit.KitError) as error:
+        _fail(f"{error}; {out_path} was not written")
+    write_atomic(out_path, size.render(sized))
+    table = Table("group", "W / L", "fingers", "units", "gate area")
+    for name, group in sized.groups.items():
+        table.add_row(name, f"{group.total_w_um:g} um / {group.l_um:g} um", str(group.fingers), str(group.units),
+                      f"{group.area_um2:g} um2")
+    console = Console(highlight=False, emoji=False)
+    console.print(table)
+    for name, value in sized.predicted.items():
+        console.print(f"{name} = {value:g}")
+    console.print(f"wrote {out_path}")
 
 
 @main.group()
@@ -43,7 +143,7 @@ def build_folder(record_path: Path, cells_dir: Path, build_dir: Path):
     layout.write_gds(drawing, layout_path)
     table = Table("cell", "netlist", "layout")
     table.add_row("copier4", str(netlist_path), str(layout_path))
-    Console(highlight=False).print(table)
+    Console(highlight=False, emoji=False).print(table)
 
 
 @main.command("rings")

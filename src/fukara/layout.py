@@ -121,7 +121,10 @@ class Drawing:
         centre = (gx1 + gx2) // 2
         half = max(gx2 - gx1, CONT_SIZE + 2 * CONT_ENCLOSURE) // 2
         yc = edge + outward * (POLY_CONT_TO_ACTIV + CONT_SIZE // 2)
-        self.box(GATPOLY, centre - half, edge, centre + half, edge + outward * reach)
+        self.box(GATPOLY, gx1, edge, gx2, edge + outward * reach)
+        # a pad wider than a short gate keeps its distance from the activ
+        pad_start = edge + outward * (POLY_CONT_TO_ACTIV - CONT_ENCLOSURE)
+        self.box(GATPOLY, centre - half, pad_start, centre + half, edge + outward * reach)
         x1, x2 = self.contacts(centre - half, centre + half, yc)
         return x1, x2, yc
 

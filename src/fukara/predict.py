@@ -2,34 +2,14 @@ import math
 from dataclasses import dataclass
 
 from fukara import kit
+from fukara.chars import Point
 from fukara.record import DeviceGroup, FolderRecord
 
-# Cgg over W L of one sg13_lv_pmos of 25 um by 1 um, diode-connected at 22 uA at tt: 6.99 fF/um2
-# from the operating point of tests/cases/pmos_cgg.sp
-CGG_FF_PER_UM2 = 7.0
-# gm/ID at ss and 125 C as a share of its value at tt and 27 C, for the same current and size
-SS_GM_ID_SHARE = 0.8
 HEADROOM_MARGIN_V = 0.05
 
 
 class PredictError(ValueError):
     pass
-
-
-def vdsat_v(gm_id: float) -> float:
-    if gm_id <= 0:
-        raise PredictError(f"gm_id: must be positive, not {gm_id}")
-    return 2.0 / gm_id
-
-
-def copier_gate_cap_ff(record: FolderRecord) -> float:
-    devices = record.folds + 1
-    return devices * record.groups["copier"].area_um2 * CGG_FF_PER_UM2
-
-
-def ix_stack_ss_v(copier_gm_id_tt: float, cascode_gm_id_tt: float) -> float:
-    return (vdsat_v(copier_gm_id_tt * SS_GM_ID_SHARE) + vdsat_v(cascode_gm_id_tt * SS_GM_ID_SHARE)
-            + HEADROOM_MARGIN_V)
 
 
 BOLTZMANN_V_PER_K = 8.617333262e-5
@@ -164,3 +144,46 @@ def worst_pair_sigma_pct(reference: tuple[DeviceGroup, float],
     if not copies:
         raise PredictError("copies: at least one copy is needed")
     return max(pair_sigma_pct(reference, copy) for copy in copies)
+
+
+
+@dataclass(frozen=True)
+class CopierBranch:
+    """One copier output at one current with its cascode's drain held at out_v, from the tables."""
+    current_ua: float
+    input_v: float
+    out_v: float
+    copier_vsd_v: float
+    cascode_vsd_v: float
+    copier: Point
+    cascode: Point
+
+
+def copier_branch(record: FolderRecord, table, current_ua: float, vdd: float, out_v: float,
+                  copier_vsd_v: float) -> CopierBranch:
+    """The copier device and cascode of one output at current_ua, with the copier device's drain
+    copier_vsd_v under vdd, where the cascode's gate bias holds it, and the cascode's drain at out_v.
+    iin sits one copier VSG under vdd."""
+    _positive("current_ua", current_ua)
+    copier, cascode = record.groups["copier"], record.groups["copier_cascode"]
+    copier_point = table.at_current(copier.l_um, copier_vsd_v, current_ua / copier.total_w_um)
+    cascode_vsd = vdd - copier_vsd_v - out_v
+    cascode_point = table.at_current(cascode.l_um, cascode_vsd, current_ua / cascode.total_w_um)
+    return CopierBranch(current_ua, vdd - copier_point.vgs_v, out_v, copier_vsd_v, cascode_vsd, copier_point,
+                        cascode_point)
+
+
+def copy_error_ua(branch: CopierBranch) -> float:
+    """Output minus input current of the copier output `branch`, from the drain voltage difference.
+
+    The output cascode sees iin's voltage minus out_v more VSD than the input cascode, so at equal
+    current its VSG is smaller by gds / gm of the cascode times that difference, the copier device's
+    drain sits lower by as much, and the copier device passes gds of the copier times that voltage
+    more current. gds and gm are the output devices' own."""
+    cascode_share = branch.cascode.gds_id_per_v / branch.cascode.gm_id_per_v
+    return branch.current_ua * branch.copier.gds_id_per_v * cascode_share * (branch.input_v - branch.out_v)
+
+
+def gate_line_ff(record: FolderRecord, point) -> float:
+    """Cgg of the N + 1 copier devices at the operating point `point` of one of them."""
+    return (record.folds + 1) * record.groups["copier"].total_w_um * point.cgg_per_w_ff_um

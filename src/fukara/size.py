@@ -1,0 +1,257 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from fukara import chars, kit, predict
+from fukara.record import DeviceGroup, FolderRecord, Made, parse
+
+DEVICE = "sg13_lv_pmos"
+# the copier is judged at the ss corner for headroom and settling, and at tt for mismatch
+NEEDED = ("mos_ss", "mos_tt")
+# the folder's bench load, 10 kOhm from out to vdd / 2, in the plan's Benches section
+LOAD_KOHM = 10.0
+# the copier line of the breakpoint budget, and the headroom margin of the IX stack, in the plan's Budgets section
+COPIER_SIGMA_BUDGET_UA = 0.095
+HEADROOM_MARGIN_MV = 1000 * predict.HEADROOM_MARGIN_V
+SETTLING_BAND_UA = 0.16
+# saturation quantities (gm/ID, vdsat, Cgg/W) are looked up at this VDS, near the copier's own
+SATURATION_VDS_V = 0.3
+# the mismatch rows run at the lowest supply, 1.08 V at a nominal 1.2 V
+MISMATCH_SUPPLY_SHARE = kit.CORNERS["ss"].vdd / kit.CORNERS["tt"].vdd
+# copier devices of 4 units of 2 fingers, cascodes of 1 unit of 4 fingers, as the layout draws them
+COPIER_UNITS, COPIER_FINGERS = 4, 2
+CASCODE_UNITS, CASCODE_FINGERS = 1, 4
+# finger widths from the narrowest that holds the layout's routing tracks, on a 50 nm step
+COPIER_FINGER_UM = (2.8, 10.0)
+CASCODE_FINGER_UM = (5.0, 25.0)
+FINGER_STEP_UM = 0.05
+COPIER_L_UM = (0.5, 2.0)
+CASCODE_L_UM = (0.25, 1.0)
+L_STEP_UM = 0.05
+# gate lines within this share of the smallest count as equal, and the smallest cascode is taken among them
+GATE_LINE_TOLERANCE = 0.01
+DIGITS = 4
+
+
+class SizeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Request:
+    folds: int
+    fold_current_ua: float
+    vdd: float
+    keep_alive_ua: float
+
+    def check(self) -> None:
+        if self.folds < 2:
+            raise SizeError(f"folds: at least 2, not {self.folds}")
+        if not self.fold_current_ua > 0:
+            raise SizeError(f"fold-current: must be positive, not {self.fold_current_ua:g} uA")
+        if not self.vdd > 0:
+            raise SizeError(f"vdd: must be positive, not {self.vdd:g} V")
+        if self.keep_alive_ua < 0:
+            raise SizeError(f"keep-alive: must not be negative, not {self.keep_alive_ua:g} uA")
+
+    @property
+    def full_scale_ua(self) -> float:
+        return (self.folds + 1) * self.fold_current_ua + self.keep_alive_ua
+
+    @property
+    def breakpoint_ua(self) -> float:
+        """The copier current at the highest breakpoint, (N - 1) IF plus Ika, where its error is largest."""
+        return (self.folds - 1) * self.fold_current_ua + self.keep_alive_ua
+
+    @property
+    def ss_supply_v(self) -> float:
+        return self.vdd * MISMATCH_SUPPLY_SHARE
+
+    @property
+    def stack_room_mv(self) -> float:
+        """vdd at ss less the highest out, vdd / 2 plus the largest output of 2 IF into the load."""
+        out = self.ss_supply_v / 2 + 2 * self.fold_current_ua * LOAD_KOHM * 1e-3
+        return 1000 * (self.ss_supply_v - out)
+
+
+def table_path(folder: Path, section: str) -> Path:
+    return Path(folder) / chars.file_name(DEVICE, section)
+
+
+def load_tables(folder: Path) -> dict[str, chars.Table]:
+    tables = {}
+    for section in NEEDED:
+        path = table_path(folder, section)
+        if not path.exists():
+            raise SizeError(f"{path}: no table of {DEVICE} at {section}, which the copier needs; "
+                            f"fukara chars --device {DEVICE} --corners {section} writes it")
+        table = chars.load(path)
+        if (table.device, table.section) != (DEVICE, section):
+            raise SizeError(f"{path}: holds {table.device} at {table.section}, not {DEVICE} at {section}")
+        tables[section] = table
+    return tables
+
+
+def _grid(bounds: tuple[float, float], step: float) -> list[float]:
+    count = round((bounds[1] - bounds[0]) / step)
+    return [round(bounds[0] + k * step, 3) for k in range(count + 1)]
+
+
+def copier_group(finger_um: float, l_um: float) -> DeviceGroup:
+    return DeviceGroup(model=DEVICE, w_um=round(finger_um * COPIER_FINGERS, 3), l_um=l_um,
+                       fingers=COPIER_FINGERS, units=COPIER_UNITS)
+
+
+def cascode_group(finger_um: float, l_um: float) -> DeviceGroup:
+    return DeviceGroup(model=DEVICE, w_um=round(finger_um * CASCODE_FINGERS, 3), l_um=l_um,
+                       fingers=CASCODE_FINGERS, units=CASCODE_UNITS)
+
+
+@dataclass(frozen=True)
+class Copier:
+    group: DeviceGroup
+    vdsat_ss_mv: float
+    gm_id_ss: float
+    gate_line_ss_ff: float
+    gm_id_breakpoint_tt: float
+    sigma_ua: float
+
+
+@dataclass(frozen=True)
+class Cascode:
+    group: DeviceGroup
+    vdsat_ss_mv: float
+
+
+def copier_sigma_ua(group: DeviceGroup, gm_id: float, current_ua: float) -> float:
+    """Sigma of one copier output against the input at current_ua, both of the same group."""
+    device = (group, gm_id)
+    return current_ua * predict.pair_sigma_pct(device, device) / 100
+
+
+def copiers(request: Request, tables: dict[str, chars.Table]) -> list[Copier]:
+    ss, tt = tables["mos_ss"], tables["mos_tt"]
+    found = []
+    for l_um in _grid(COPIER_L_UM, L_STEP_UM):
+        for finger in _grid(COPIER_FINGER_UM, FINGER_STEP_UM):
+            group = copier_group(finger, l_um)
+            w = group.total_w_um
+            hot = ss.at_current(l_um, SATURATION_VDS_V, request.full_scale_ua / w)
+            cold = tt.at_current(l_um, SATURATION_VDS_V, request.breakpoint_ua / w)
+            found.append(Copier(group, hot.vdsat_mv, hot.gm_id_per_v,
+                                (request.folds + 1) * w * hot.cgg_per_w_ff_um, cold.gm_id_per_v,
+                                copier_sigma_ua(group, cold.gm_id_per_v, request.breakpoint_ua)))
+    return found
+
+
+def cascodes(request: Request, tables: dict[str, chars.Table]) -> list[Cascode]:
+    ss = tables["mos_ss"]
+    found = []
+    for l_um in _grid(CASCODE_L_UM, L_STEP_UM):
+        for finger in _grid(CASCODE_FINGER_UM, FINGER_STEP_UM * 5):
+            group = cascode_group(finger, l_um)
+            point = ss.at_current(l_um, SATURATION_VDS_V, request.full_scale_ua / group.total_w_um)
+            found.append(Cascode(group, point.vdsat_mv))
+    return found
+
+
+def choose(request: Request, copier_list: list[Copier], cascode_list: list[Cascode]) -> tuple[Copier, Cascode]:
+    """The copier with the smallest gate line that meets the stack and the sigma budget, and the
+    smallest cascode that lets a copier within GATE_LINE_TOLERANCE of that gate line fit."""
+    matching = sorted((c for c in copier_list if c.sigma_ua <= COPIER_SIGMA_BUDGET_UA),
+                      key=lambda c: (c.gate_line_ss_ff, c.group.area_um2))
+    if not matching:
+        raise SizeError(f"fold-current: no copier of the search meets the sigma budget of "
+                        f"{COPIER_SIGMA_BUDGET_UA} uA at {request.breakpoint_ua:g} uA")
+    room = request.stack_room_mv - HEADROOM_MARGIN_MV
+    pairs = []
+    for cascode in cascode_list:
+        best = next((c for c in matching if c.vdsat_ss_mv + cascode.vdsat_ss_mv <= room), None)
+        if best is not None:
+            pairs.append((best, cascode))
+    if not pairs:
+        least = min(c.vdsat_ss_mv for c in matching) + min(c.vdsat_ss_mv for c in cascode_list)
+        raise SizeError(f"vdd: at {request.vdd:g} V the IX stack at ss has {request.stack_room_mv:.0f} mV, and no "
+                        f"size of the search that meets the sigma budget fits in it (least stack "
+                        f"{least + HEADROOM_MARGIN_MV:.0f} mV with the {HEADROOM_MARGIN_MV:.0f} mV margin)")
+    smallest = min(pair[0].gate_line_ss_ff for pair in pairs)
+    near = [pair for pair in pairs if pair[0].gate_line_ss_ff <= smallest * (1 + GATE_LINE_TOLERANCE)]
+    return min(near, key=lambda pair: (pair[1].group.area_um2, pair[1].group.l_um, pair[0].gate_line_ss_ff))
+
+
+def _round(value: float) -> float:
+    return float(f"{value:.{DIGITS}g}")
+
+
+def predictions(request: Request, record: FolderRecord, tables: dict[str, chars.Table]) -> dict[str, float]:
+    ss, tt = tables["mos_ss"], tables["mos_tt"]
+    copier, cascode = record.groups["copier"], record.groups["copier_cascode"]
+    full, breakpoint = request.full_scale_ua, request.breakpoint_ua
+    hot = ss.at_current(copier.l_um, SATURATION_VDS_V, full / copier.total_w_um)
+    hot_cascode = ss.at_current(cascode.l_um, SATURATION_VDS_V, full / cascode.total_w_um)
+    warm = tt.at_current(copier.l_um, SATURATION_VDS_V, full / copier.total_w_um)
+    cold = tt.at_current(copier.l_um, SATURATION_VDS_V, breakpoint / copier.total_w_um)
+    sigma = copier_sigma_ua(copier, cold.gm_id_per_v, breakpoint)
+    # the cascode bias puts the copier device's drain at its vdsat plus half the stack's spare at ss
+    spare_mv = request.stack_room_mv - hot.vdsat_mv - hot_cascode.vdsat_mv
+    copier_vsd_mv = hot.vdsat_mv + spare_mv / 2
+    gate_ss = predict.gate_line_ff(record, hot)
+    line = predict.GateLine(gate_ss, hot.gm_id_per_v, full, predict.PMOS_SLOPE_FACTOR, kit.CORNERS["ss"].temp)
+    figures = {
+        "copier_vdsat_ss_mv": hot.vdsat_mv,
+        "cascode_vdsat_ss_mv": hot_cascode.vdsat_mv,
+        "ix_stack_ss_mv": hot.vdsat_mv + hot_cascode.vdsat_mv + HEADROOM_MARGIN_MV,
+        "stack_room_ss_mv": request.stack_room_mv,
+        "copier_vsd_ss_mv": copier_vsd_mv,
+        "copier_gm_id_ss": hot.gm_id_per_v,
+        "copier_gm_id_breakpoint_tt": cold.gm_id_per_v,
+        "copy3_sigma_ua": sigma,
+        "copy3_sigma_pct": 100 * sigma / breakpoint,
+        "copier_gate_cap_ss_ff": gate_ss,
+        "copier_gate_cap_tt_ff": predict.gate_line_ff(record, warm),
+        "passive_rise_settling_ss_ns": predict.rise_settling_ns(line, request.keep_alive_ua, full,
+                                                                SETTLING_BAND_UA),
+    }
+    # systematic errors at tt, with the comparator copies at vdd / 2 and ix 80 mV above, as on the cell bench
+    for signal in (1, 2, 3, 5):
+        current = signal * request.fold_current_ua
+        tag = f"{current:g}u"
+        for name, out_v in (("ix", request.vdd / 2 + 0.08), ("cp", request.vdd / 2)):
+            branch = predict.copier_branch(record, tt, current + request.keep_alive_ua, request.vdd, out_v,
+                                           copier_vsd_mv / 1000)
+            figures[f"{name}_err_{tag}_tt_ua"] = predict.copy_error_ua(branch)
+    return {name: _round(value) for name, value in figures.items()}
+
+
+def folder(request: Request, table_folder: Path, command: str) -> FolderRecord:
+    """The sizing record of the folder's copier, from the tables in table_folder."""
+    request.check()
+    tables = load_tables(table_folder)
+    copier, cascode = choose(request, copiers(request, tables), cascodes(request, tables))
+    data = {
+        "kit": kit.NAME,
+        "block": "folder",
+        "folds": request.folds,
+        "fold_current_ua": request.fold_current_ua,
+        "vdd": request.vdd,
+        "keep_alive_ua": request.keep_alive_ua,
+        "regulated_input": False,
+        "groups": {"copier": copier.group.model_dump(), "copier_cascode": cascode.group.model_dump()},
+        "targets": {
+            "copier_current_ua": request.full_scale_ua,
+            "breakpoint_current_ua": request.breakpoint_ua,
+            "copier_sigma_budget_ua": COPIER_SIGMA_BUDGET_UA,
+            "headroom_margin_mv": HEADROOM_MARGIN_MV,
+        },
+        "predicted": {},
+        "made": Made(command=command, method="equation sizing from the gm/ID tables, fukara size folder",
+                     seed=None, trials=0,
+                     tables={table.path.name: chars.digest(table.path) for table in tables.values()}).model_dump(),
+    }
+    record = parse(data)
+    data["predicted"] = predictions(request, record, tables)
+    return parse(data)
+
+
+def render(record: FolderRecord) -> str:
+    return json.dumps(record.model_dump(), indent=2) + "\n"

@@ -2,8 +2,9 @@
 
 fukara sizes, draws and checks current-mode folding front ends on IHP SG13G2 with the 1.2 V devices
 sg13_lv_nmos and sg13_lv_pmos. Its first block is the saw-tooth folding amplifier with N = 4 folds of
-IF = 4 uA. This release holds the folder's input mirror, copier4, from its sizing record through layout,
-extraction and sign-off, with its cell bench run by signoff on the extracted cell at every corner.
+IF = 4 uA. This release holds the device tables of both devices, the sizing of the folder's input mirror,
+copier4, from those tables, and copier4 from its sizing record through layout, extraction and sign-off,
+with its cell bench run by signoff on the extracted cell at every corner.
 
 ## Commands
 
@@ -19,20 +20,24 @@ row, cell, fault and tool feature that is not built or not met yet.
 
 | Command | What it does |
 |---|---|
+| `fukara chars` | writes the gm/ID, ID/W, gds/ID, Cgg/W and vdsat tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff into `tables/` (`make tables`) |
+| `fukara size folder --folds 4 --fold-current 4u --vdd 1.2` | sizes the copier and its cascode from the tables and writes `designs/folder4/sized.json` (`make sized`) |
 | `fukara build folder designs/folder4/sized.json` | writes the netlist `cells/copier4.spice` and the layout `build/folder4/copier4.gds` from the sizing record |
 | `make netlists` | rewrites the committed netlists after a change to the record or the generators |
 | `make rings` | runs the guard-ring rule (`fukara rings`) on the GDS of every drawn cell |
-| `make first-order` | runs the first-order sweeps and estimates of the copier and prints the figures that doc/copier.rst quotes |
+| `make predictions` | runs the comparisons of the sizing record's predictions and the settling estimates with ngspice and prints the figures that doc/copier.rst quotes |
 | `signoff sim signoff/folder4.toml copier --corner ss` | runs the copier cell bench on the extracted copier4 at one corner, after `make views` |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `src/fukara` | the package: kit, sizing record, first-order equations, ngspice runner, netlist and layout writers |
+| `src/fukara` | the package: kit, device tables, sizing, sizing record, predictions, ngspice runner, netlist and layout writers |
+| `tables` | the device tables that `fukara chars` writes, committed so that sizing needs no simulator |
 | `designs/folder4` | the sizing record of the N = 4 folder |
 | `cells` | the generated netlists, committed and compared with a fresh build by signoff |
 | `benches` | ngspice decks that signoff runs, with the post scripts that compute figures from their data |
 | `signoff` | the sign-off configuration, the locked limits and the pending list |
-| `doc` | the copier's design notes and the design review table |
+| `doc` | the device tables, the copier's design notes and the design review table |
+| `studies` | scripts of studies that are run by hand, such as the speed comparison of doc/chars.rst |
 | `tests` | pytest tests, with their own inputs in `tests/cases` |
