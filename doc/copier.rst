@@ -166,9 +166,11 @@ Rows 3 and 5
 ------------
 
 The copier's size trades row 3 against row 5. The table compares the first
-record (25 um by 1 um, from the first-order calculation) with this one. The
-bench figures are from the signoff runs named in the section Results, on the
-extracted copier4, and the schematic figures from tests/cases/copier4_op.sp.
+record (25 um by 1 um, from a first-order calculation at gm/ID 12) with this
+one. The bench figures of the first record are from the signoff run of commit
+3687e53 and its predicted sigma from the estimate at commit 3a2d448, and those
+of this record from the signoff run of commit 282302e and the record itself.
+The schematic figures are operating points of tests/cases/copier4_op.sp.
 
 .. list-table:: The trade between rows 3 and 5
    :header-rows: 1
@@ -334,7 +336,7 @@ parts.
 - A closed ntap guard ring tied to vdd around everything, inside one NWell.
 
 Pins are labelled on Metal2 (iin, icp1 to icp3 and ix), on Metal1 (vcp) and on
-the ring's Metal1 (vdd). The signoff run at commit COMMIT passed drc, lvs and
+the ring's Metal1 (vdd). The signoff run at commit 282302e passed drc, lvs and
 pex on copier4 and gave copier4.area_um2 = 891 um2, against the 10000 um2 of
 the whole folder.
 
@@ -431,12 +433,12 @@ The bounds come from the budgets of the folder.
 Results
 -------
 
-The tables below are from the signoff run of commit COMMIT, on the extracted
+The tables below are from the signoff run of commit 282302e, on the extracted
 copier4 with the copier of 22.4 um by 1.4 um of the sizing record. The three
 comparator copies agree with each other within 1 fA at every point, so they
 share one line.
 
-.. list-table:: Mirror error in uA, signoff run at commit COMMIT
+.. list-table:: Mirror error in uA, signoff run at commit 282302e
    :header-rows: 1
 
    * - Figure
@@ -503,7 +505,7 @@ share one line.
      - 0.0084
      - +-0.1
 
-.. list-table:: Headroom of the IX stack at 20 uA, signoff run at commit COMMIT
+.. list-table:: Headroom of the IX stack at 20 uA, signoff run at commit 282302e
    :header-rows: 1
 
    * - Figure
@@ -598,7 +600,7 @@ share one line.
      - 28.55
      - at least 0
 
-.. list-table:: Step settling of IX into 0.16 uA, signoff run at commit COMMIT
+.. list-table:: Step settling of IX into 0.16 uA, signoff run at commit 282302e
    :header-rows: 1
 
    * - Figure
@@ -755,7 +757,7 @@ slope factor n of 1.25 (gm/ID at 10 nA gives 1.23 at tt and 1.26 at ss,
 tests/cases/pmos_slope.sp). The off current of the copier at ss is 4.0 nA,
 the first point of the step without keep-alive on the schematic.
 ``make predictions`` prints the estimates. The bench figures are those of the
-signoff run of commit COMMIT in the section Results.
+signoff run of commit 282302e in the section Results.
 
 .. list-table:: Estimates against the bench at ss
    :header-rows: 1

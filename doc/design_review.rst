@@ -14,7 +14,7 @@ size folder, a netlist writer, a layout generator, signoff DRC, LVS and
 extraction of copier4, and the copier cell bench, which signoff runs on the
 extracted copier4 at every corner and over 40 mismatch samples (doc/copier.rst,
 section Cell bench). The figures named below come from the signoff run of
-commit COMMIT.
+commit 282302e.
 
 Findings of the design review
 -----------------------------
@@ -182,7 +182,7 @@ Findings of the design review
        IX 8 ns after the falling edge at every corner for keep-alive currents
        of 0, 2 and 4 uA. At ss IX is still 8.71 uA after 8 ns with no
        keep-alive, against 6.07 uA from n UT C / t (make predictions at
-       commit COMMIT), and settles in 77.3 ns with
+       commit 282302e), and settles in 77.3 ns with
        2 uA (rows copier_settle_fall_ka0 to copier_ix_fall8_ka4, pending). The
        folder's step bench lands in the step and sine benches step.
    * - R12

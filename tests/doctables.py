@@ -4,7 +4,7 @@ from pathlib import Path
 ROW = re.compile(r"^   \* - (.*)$")
 CELL = re.compile(r"^     - (.*)$")
 MORE = re.compile(r"^       (\S.*)$")
-QUANTITY = re.compile(r"^([-+]?\d+(?:\.(\d+))?)(?: (?:%|[a-zA-Z]+))?$")
+QUANTITY = re.compile(r"^([-+]?\d+(?:\.(\d+))?)(?: (?:%|[a-zA-Z]+[23]?))?$")
 
 
 class TableError(ValueError):

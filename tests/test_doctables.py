@@ -45,14 +45,14 @@ def test_garbled_table_fails(tmp_path, text, message):
 
 @pytest.mark.parametrize("cell, value, half_digit", [
     ("875 fF", 875.0, 0.5), ("208.3 mV", 208.3, 0.05), ("-1.5 %", -1.5, 0.05), ("+2.3 %", 2.3, 0.05),
-    ("0.888 %", 0.888, 0.0005), ("1.03", 1.03, 0.005)])
+    ("0.888 %", 0.888, 0.0005), ("1.03", 1.03, 0.005), ("31.4 um2", 31.4, 0.05)])
 def test_quantity(cell, value, half_digit):
     number, half = quantity(cell)
     assert number == pytest.approx(value)
     assert half == pytest.approx(half_digit)
 
 
-@pytest.mark.parametrize("cell", ["4250 mV extra", "about 875 fF", "875fF", "1.2.3 mV", ""])
+@pytest.mark.parametrize("cell", ["4250 mV extra", "about 875 fF", "875fF", "1.2.3 mV", "", "31.4 um22"])
 def test_garbled_quantity_fails(cell):
     with pytest.raises(TableError):
         quantity(cell)

@@ -122,6 +122,16 @@ def test_doc_error_table_is_this_run(committed, errors):
     assert dict((row[0], row[4]) for row in rows)[ERROR_POINT] == "within 1.5"
 
 
+def test_doc_trade_table_holds_this_record(committed, operating_points):
+    header, *rows = list_table(DOC, "The trade between rows 3 and 5")
+    copier = committed.groups["copier"]
+    assert header[2] == f"{copier.total_w_um:g} um / {copier.l_um:g} um"
+    new = {row[0]: row[2] for row in rows}
+    assert shown(new["gate area of one copier device"], copier.area_um2)
+    assert shown(new["sigma of copy 3 at 14 uA, predicted"], committed.predicted["copy3_sigma_ua"])
+    assert shown(new["gate line at ss, 22 uA, schematic"], operating_points["ss"]["cgg_ff"])
+
+
 def test_quoted_predictions(committed, operating_points, errors):
     """Prints the figures that the copier's sizing sections quote; make predictions shows them."""
     for name, value in committed.predicted.items():
