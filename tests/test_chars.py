@@ -131,7 +131,7 @@ def replace_field(lines, number, field, text):
     (lambda lines: lines.__setitem__(199, " ".join(lines[199].split()[:-1])), 200),
     (lambda lines: lines.__setitem__(300, lines[299]), 301),
     (lambda lines: lines.__setitem__(600, ""), 601),
-    (lambda lines: lines.__setitem__(0, "# written by hand"), 1),
+    (lambda lines: lines.__setitem__(0, "# some other file"), 1),
     (lambda lines: lines.__setitem__(1, lines[1].replace("vds_v vgs_v", "vgs_v vds_v")), 2),
     (lambda lines: lines.__delitem__(slice(None)), None),
     (lambda lines: lines.__delitem__(499), None),

@@ -11,7 +11,7 @@ def point(vgs=0.5, gm_id=10.0, gds_id=0.2, cgg_per_w=7.0):
 
 
 class FlatTable:
-    """A table whose every lookup returns one point, for checking the equations by hand."""
+    """A table whose every lookup returns one fixed point, so that each expected value is plain arithmetic."""
 
     def __init__(self, copier_point, cascode_point, copier_l_um):
         self.points = {copier_l_um: copier_point}
@@ -27,7 +27,8 @@ def test_gate_line_counts_every_device_and_unit(record_data):
     record_data["folds"] = 2
     record_data["groups"]["copier"].update(w_um=5.0, l_um=0.5, units=3)
     # three devices of three units of 5 um at 7 fF/um
-    assert predict.gate_line_ff(record.parse(record_data), point()) == pytest.approx(3 * 15 * 7.0, rel=1e-9)
+    sized = record.parse(record_data)
+    assert predict.gate_line_ff(sized.folds, sized.groups["copier"], point()) == pytest.approx(3 * 15 * 7.0, rel=1e-9)
 
 
 def test_copy_error_by_hand(committed):

@@ -37,14 +37,6 @@ def chars_command(devices, corners: str, out_dir: Path, build_dir: Path, jobs: i
         _fail("corners: no corner named")
     command = "fukara chars " + " ".join(
         [f"--device {device}" for device in devices] + [f"--corners {','.join(sections)}"])
-    try:
-        for device in devices:
-            chars.check_device(device)
-        known = chars.kit_sections()
-        for section in sections:
-            chars.corner_of(section, known)
-    except (chars.CharsError, kit.KitError) as error:
-        _fail(str(error))
     from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, TimeElapsedColumn
     columns = (TextColumn("{task.description}"), BarColumn(), MofNCompleteColumn(), TimeElapsedColumn())
     with Progress(*columns, console=Console(stderr=True, emoji=False)) as progress:
@@ -64,19 +56,17 @@ def chars_command(devices, corners: str, out_dir: Path, build_dir: Path, jobs: i
     Console(highlight=False, emoji=False).print(table)
 
 
-def _microamps(text: str) -> float:
-    """A current written as 4u, 4e-6 or 4uA, in uA."""
-    value = text.strip().removesuffix("A").removesuffix("a")
-    scale = 1.0
-    if value[-1:] in ("u", "n"):
-        scale = 1.0 if value[-1] == "u" else 1e-3
-        value = value[:-1]
-    else:
-        scale = 1e6
+CURRENT_UNITS_UA = {"": 1e6, "m": 1e3, "u": 1.0, "n": 1e-3, "p": 1e-6}
+
+
+def _microamps(name: str, text: str) -> float:
+    """A current written the SPICE way (4u, 4e-6, 4uA), in uA."""
+    value = text.strip().removesuffix("A")
+    unit = value[-1:] if value[-1:].isalpha() else ""
     try:
-        return float(value) * scale
-    except ValueError:
-        raise click.BadParameter(f"{text!r} is not a current such as 4u") from None
+        return float(value.removesuffix(unit)) * CURRENT_UNITS_UA[unit]
+    except (KeyError, ValueError):
+        _fail(f"{name}: {text!r} is not a current such as 4u")
 
 
 @main.group("size")
@@ -96,10 +86,8 @@ def size_group():
               show_default=True, help="the sizing record to write")
 def size_folder(folds: int, fold_current: str, vdd: float, keep_alive: str, table_dir: Path, out_path: Path):
     """Size the folder's copier and its cascode and write the sizing record."""
-    try:
-        request = size.Request(folds, _microamps(fold_current), vdd, _microamps(keep_alive))
-    except click.BadParameter as error:
-        _fail(f"fold-current or keep-alive: {error.message}")
+    request = size.Request(folds, _microamps("fold-current", fold_current), vdd,
+                           _microamps("keep-alive", keep_alive))
     command = f"fukara size folder --folds {folds} --fold-current {fold_current} --vdd {vdd:g}"
     if request.keep_alive_ua != 2.0:
         command += f" --keep-alive {keep_alive}"

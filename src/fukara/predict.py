@@ -184,6 +184,6 @@ def copy_error_ua(branch: CopierBranch) -> float:
     return branch.current_ua * branch.copier.gds_id_per_v * cascode_share * (branch.input_v - branch.out_v)
 
 
-def gate_line_ff(record: FolderRecord, point) -> float:
+def gate_line_ff(folds: int, copier: DeviceGroup, point: Point) -> float:
     """Cgg of the N + 1 copier devices at the operating point `point` of one of them."""
-    return (record.folds + 1) * record.groups["copier"].total_w_um * point.cgg_per_w_ff_um
+    return (folds + 1) * copier.total_w_um * point.cgg_per_w_ff_um

@@ -139,7 +139,7 @@ def copiers(request: Request, tables: dict[str, chars.Table]) -> list[Copier]:
             hot = ss.at_current(l_um, SATURATION_VDS_V, request.full_scale_ua / w)
             cold = tt.at_current(l_um, SATURATION_VDS_V, request.breakpoint_ua / w)
             found.append(Copier(group, hot.vdsat_mv, hot.gm_id_per_v,
-                                (request.folds + 1) * w * hot.cgg_per_w_ff_um, cold.gm_id_per_v,
+                                predict.gate_line_ff(request.folds, group, hot), cold.gm_id_per_v,
                                 copier_sigma_ua(group, cold.gm_id_per_v, request.breakpoint_ua)))
     return found
 
@@ -195,7 +195,7 @@ def predictions(request: Request, record: FolderRecord, tables: dict[str, chars.
     # the cascode bias puts the copier device's drain at its vdsat plus half the stack's spare at ss
     spare_mv = request.stack_room_mv - hot.vdsat_mv - hot_cascode.vdsat_mv
     copier_vsd_mv = hot.vdsat_mv + spare_mv / 2
-    gate_ss = predict.gate_line_ff(record, hot)
+    gate_ss = predict.gate_line_ff(request.folds, copier, hot)
     line = predict.GateLine(gate_ss, hot.gm_id_per_v, full, predict.PMOS_SLOPE_FACTOR, kit.CORNERS["ss"].temp)
     figures = {
         "copier_vdsat_ss_mv": hot.vdsat_mv,
@@ -208,7 +208,7 @@ def predictions(request: Request, record: FolderRecord, tables: dict[str, chars.
         "copy3_sigma_ua": sigma,
         "copy3_sigma_pct": 100 * sigma / breakpoint,
         "copier_gate_cap_ss_ff": gate_ss,
-        "copier_gate_cap_tt_ff": predict.gate_line_ff(record, warm),
+        "copier_gate_cap_tt_ff": predict.gate_line_ff(request.folds, copier, warm),
         "passive_rise_settling_ss_ns": predict.rise_settling_ns(line, request.keep_alive_ua, full,
                                                                 SETTLING_BAND_UA),
     }

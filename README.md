@@ -39,5 +39,5 @@ row, cell, fault and tool feature that is not built or not met yet.
 | `benches` | ngspice decks that signoff runs, with the post scripts that compute figures from their data |
 | `signoff` | the sign-off configuration, the locked limits and the pending list |
 | `doc` | the device tables, the copier's design notes and the design review table |
-| `studies` | scripts of studies that are run by hand, such as the speed comparison of doc/chars.rst |
+| `studies` | scripts of studies that run outside the tests and CI, such as the speed comparison of doc/chars.rst |
 | `tests` | pytest tests, with their own inputs in `tests/cases` |
