@@ -386,8 +386,9 @@ the part of R15 that concerns the passive copier touch what is built.
      - Not covered yet. The mismatch rows and faults step, with a run on
        2 cores before the faults land.
        Each closing note states the time of its signoff run. .ci/run of
-       commit 3687e53, held to 2 cores, took 60 s, of which 32 s went to the
-       copier cell bench at five corners and its 40 mismatch samples.
+       commit 02ba80a on a clean clone, held to 2 cores, took 69 s, of which
+       24 s went to the copier cell bench at five corners and its 40 mismatch
+       samples.
    * - R21
      - medium
      - In a DC sweep through breakpoint 3 at ff, -40 C and 1.2 V with 2 um
