@@ -91,6 +91,24 @@ def deck(device: str, corner: kit.Corner) -> str:
     return "\n".join(lines) + "\n"
 
 
+def _lines(path: Path, missing: str) -> list[str]:
+    try:
+        return path.read_text().splitlines()
+    except FileNotFoundError:
+        raise CharsError(f"{path}: {missing}") from None
+
+
+def _numbers(path: Path, number: int, line: str, count: int) -> list[float]:
+    """The fields of one line as finite numbers, exactly count of them."""
+    try:
+        values = [float(field) for field in line.split()]
+    except ValueError:
+        raise CharsError(f"{path}:{number}: a field is not a number") from None
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        raise CharsError(f"{path}:{number}: {len(values)} finite fields where {count} were expected")
+    return values
+
+
 @dataclass(frozen=True)
 class Point:
     vgs_v: float
@@ -103,10 +121,7 @@ class Point:
 
 def _sweep_rows(path: Path, device: str, supply: float) -> list[tuple]:
     """Rows of the table from the wrdata file of one run, checked against the planned grid."""
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise CharsError(f"{path}: no such file, the sweep wrote no data") from None
+    lines = _lines(path, "no such file, the sweep wrote no data")
     if not lines:
         raise CharsError(f"{path}: empty")
     names = lines[0].split()
@@ -118,12 +133,7 @@ def _sweep_rows(path: Path, device: str, supply: float) -> list[tuple]:
         raise CharsError(f"{path}: {len(lines) - 1} points where {len(vgs_grid) * len(vds_grid)} were planned")
     rows = []
     for number, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise CharsError(f"{path}:{number}: a field is not a number") from None
-        if len(values) != len(expected) or not all(math.isfinite(v) for v in values):
-            raise CharsError(f"{path}:{number}: {len(values)} finite fields where {len(expected)} were expected")
+        values = _numbers(path, number, line, len(expected))
         k = number - 2
         vgs, vds = vgs_grid[k % len(vgs_grid)], vds_grid[k // len(vgs_grid)]
         if abs(abs(values[0]) - vgs) > 1e-6 or abs(abs(values[1]) - vds) > 1e-6:
@@ -278,10 +288,7 @@ FIRST_LINE = re.compile(r"^# written by fukara chars\b.*: (\S+), models \S+ sect
 
 def load(path: str | Path) -> Table:
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except FileNotFoundError:
-        raise CharsError(f"{path}: no such table") from None
+    lines = _lines(path, "no such table")
     match = FIRST_LINE.match(lines[0]) if lines else None
     if match is None:
         raise CharsError(f"{path}:1: not a table of fukara chars")
@@ -289,12 +296,7 @@ def load(path: str | Path) -> Table:
         raise CharsError(f"{path}:2: the columns are not {' '.join(COLUMNS)}")
     points = {}
     for number, line in enumerate(lines[2:], 3):
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise CharsError(f"{path}:{number}: a field is not a number") from None
-        if len(values) != len(COLUMNS) or not all(math.isfinite(value) for value in values):
-            raise CharsError(f"{path}:{number}: {len(values)} finite fields where {len(COLUMNS)} were expected")
+        values = _numbers(path, number, line, len(COLUMNS))
         if values[3] <= 0:
             raise CharsError(f"{path}:{number}: id_per_w_ua_um is not positive")
         key = tuple(values[:3])
