@@ -38,7 +38,7 @@ test: install
 	$(VENV)/bin/pytest -q
 
 predictions: install
-	$(VENV)/bin/pytest -q -rP tests/test_predictions.py::test_quoted_predictions tests/test_copier_bench.py::test_quoted_estimates
+	$(VENV)/bin/pytest -q -rP tests/test_predictions.py::test_quoted_predictions tests/test_copier_bench.py::test_quoted_estimates tests/test_gate_cap.py
 
 clean:
 	rm -rf build

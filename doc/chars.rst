@@ -89,13 +89,24 @@ significant digits.
      - output conductance over the drain current
    * - cgg_per_w_ff_um
      - fF/um
-     - gate capacitance Cgg over W
+     - the whole small-signal gate capacitance Cgg over W, the model's
+       intrinsic cgg plus both overlaps cgsol and cgdol
    * - vdsat_mv
      - mV
      - the model's saturation voltage (vdss)
 
 The six tables of both devices at mos_tt, mos_ss and mos_ff hold 40656
 points and about 1.8 MB.
+
+The PSP operating-point variable cgg holds only the intrinsic gate
+capacitance. The gate overlaps to source and drain, cgsol and cgdol, add
+about 1 fF per um of width at every length, so the tables add them. For the
+copier's gate line at 22 uA and ss (doc/copier.rst) they raise the figure
+from 1132 fF to 1243 fF. The sum matches the imaginary part of the gate source's
+ac current, which tests/test_gate_cap.py compares with one point of the
+sg13_lv_pmos table at ss and one of the sg13_lv_nmos table at tt, within 2 %.
+The comparison fails for a table value 10 % low, as the tables were before
+the overlaps were added.
 
 Lookups
 -------

@@ -142,14 +142,16 @@ reaches at 20 um.
    * - sigma of copy 3 against the input, 14 uA
      - 0.0941 uA
    * - gate line at ss, 22 uA
-     - 1132 fF
+     - 1243 fF
    * - gate line at tt, 22 uA
-     - 1185 fF
+     - 1301 fF
    * - passive rise settling at ss, Ika 2 uA
-     - 38.26 ns
+     - 42.03 ns
 
 The gate line is Cgg of the N + 1 copier devices, from Cgg/W of the table at
-the device's own operating point. The passive rise settling is the estimate
+the device's own operating point. The tables' Cgg is the whole small-signal
+gate capacitance, the intrinsic part and both overlaps (doc/chars.rst). The
+passive rise settling is the estimate
 of the section Estimates against the bench with that gate line and gm/ID.
 
 The record also holds the systematic error of IX and of each comparator copy
@@ -189,14 +191,17 @@ The schematic figures are operating points of tests/cases/copier4_op.sp.
      - 0.137 uA
      - 0.105 uA
    * - gate line at ss, 22 uA, schematic
-     - 846 fF
-     - 1149 fF
+     - 955 fF
+     - 1247 fF
    * - passive rise settling at ss, Ika 2 uA, bench
      - 24.6 ns
      - 38.5 ns
 
-Row 3 gains 0.030 uA of predicted sigma for 26 % more gate area and 36 % more
-gate line, and the passive rise grows by 14 ns. The regulated input must
+Row 3 gains 0.030 uA of predicted sigma for 25 % more gate area and 31 % more
+gate line, and the passive rise grows by 14 ns. Both gate lines in this table
+include the overlaps. The one of the first record comes from the same
+operating point (tests/cases/copier4_op.sp) run on its netlist of commit
+3687e53. The regulated input must
 now make IX about 2.7 times faster at ss than this passive copier, against
 the 2.5 to 3 that the plan allows.
 
@@ -208,7 +213,9 @@ cells/copier4.spice (tests/cases/copier4_op.sp) with 22 uA drawn from iin, ix
 held at 0.62 V at ss, the comparator outputs at vdd / 2 and vcp at
 vdd - 0.72 V from an ideal source, and compares it with the record. It fails
 when a figure is more than 10 % away from ngspice, so a factor of 2 in either
-direction is caught. The gate line is the sum of Cgg of the 20 copier units.
+direction is caught. The gate line is the sum of cgg, cgsol and cgdol of the
+20 copier units, since the model's operating-point variable cgg leaves out the
+overlaps.
 ``make predictions`` runs these tests and prints every figure of this section,
 and the figures shown are from its run on the sizing record above.
 
@@ -223,14 +230,14 @@ and the figures shown are from its run on the sizing record above.
      - Difference
    * - gate line
      - tt
-     - 1185 fF
-     - 1194 fF
-     - -0.8 %
+     - 1301 fF
+     - 1297 fF
+     - +0.3 %
    * - gate line
      - ss
-     - 1132 fF
-     - 1149 fF
-     - -1.5 %
+     - 1243 fF
+     - 1247 fF
+     - -0.3 %
    * - copier gm/ID
      - ss
      - 8.11
@@ -313,6 +320,56 @@ IX at 20 uA is a listed miss. At 22 uA iin sits within a few mV of the 0.68 V
 of ix, so the error is the small difference of two nearly equal voltages, and
 the few mV by which the table's copier VSG differs from the schematic's
 decide it. Every error stays below 0.02 uA, a tenth of the bound of row 2.
+
+Gate line by a second method
+----------------------------
+
+The gate line is also measured from the imaginary part of an ac current,
+which does not rest on the operating-point variables that the tables came
+from. tests/cases/copier4_gate_ac.sp sets the operating point of the
+committed netlist with 22 uA drawn from iin, as above, and then joins an ac
+voltage source to iin at the voltage that the operating point gave it. The
+five inner drains (din, dcp1 to dcp3 and dix) are held at ac ground by 1 F
+to vdd, so every terminal but the gate is held, as for the Cgg of a table.
+The capacitance is the imaginary part of the source's current at 1 MHz over
+2 pi f. The same deck then frees the inner drains and measures iin as the
+diode-connected input presents it. tests/test_gate_cap.py requires the record
+within 2 % of the first figure at tt and ss, and requires a gate line 10 %
+low, as the record was before the overlaps were counted, to fail the same
+comparison. ``make predictions`` prints the figures of the table below.
+
+.. list-table:: Gate line from the tables against the ac current into iin
+   :header-rows: 1
+   :widths: 12 18 24 16 30
+
+   * - Corner
+     - Record
+     - AC, inner drains held
+     - Difference
+     - AC, diode as it is
+   * - tt
+     - 1301 fF
+     - 1309.7 fF
+     - -0.7 %
+     - 1225.8 fF
+   * - ss
+     - 1243 fF
+     - 1260.0 fF
+     - -1.4 %
+     - 1188.0 fF
+
+With the inner drains held the ac figure also holds the drain of the input
+cascode, which sits on iin. At ss it adds about 13 fF to the 1247 fF of the
+copier units' own cgg, cgsol and cgdol in the same operating point. With the
+drains free, iin presents 72 fF less than its gates at ss, because the input
+device's current returns to iin through the input cascode with the delay of
+the node din, and that delay appears at iin as a smaller capacitance. The
+passive mirror's dominant pole at 22 uA therefore lies near gm / 1188 fF at
+ss. The same test compares one table point with the ac current of a single
+device's gate source (tests/cases/gate_ac.sp): sg13_lv_pmos of W 5 um and
+L 1 um at VSG 0.6 V and VSD 0.3 V, ss and 125 C, has 8.536 fF/um in the table
+against 8.540 fF/um from the ac current, and an sg13_lv_nmos of L 0.5 um at
+VGS 0.7 V and VDS 0.6 V at tt is compared in the same way.
 
 Layout
 ------
@@ -751,7 +808,7 @@ src/fukara/predict.py holds three estimates for the passive copier.
   adds (gm/ID A_VT)^2 / WL, A_beta^2 / WL and the W and L terms of its
   instances, where every finger is an instance of its own once extracted.
 
-The inputs are the sizing record's gate line of 1132 fF and gm/ID of 8.11 at
+The inputs are the sizing record's gate line of 1243 fF and gm/ID of 8.11 at
 22 uA at ss, and gm/ID of 11.87 at 14 uA at tt, all from the tables, and a
 slope factor n of 1.25 (gm/ID at 10 nA gives 1.23 at tt and 1.26 at ss,
 tests/cases/pmos_slope.sp). The off current of the copier at ss is 4.0 nA,
@@ -769,39 +826,39 @@ signoff run of commit 282302e in the section Results.
      - Ratio
      - State
    * - rise settling, Ika 2 uA
-     - 38.3 ns
+     - 42.0 ns
      - 38.5 ns
-     - 0.99
+     - 1.09
      - within 1.5
    * - rise settling, Ika 4 uA
-     - 34.7 ns
+     - 38.1 ns
      - 36.3 ns
-     - 0.95
+     - 1.05
      - within 1.5
    * - rise settling from cut-off, no Ika
-     - 56.1 ns
+     - 61.6 ns
      - 50.2 ns
-     - 1.12
-     - within 1.5
-   * - fall settling, Ika 2 uA
-     - 95.0 ns
-     - 77.3 ns
      - 1.23
      - within 1.5
+   * - fall settling, Ika 2 uA
+     - 104.3 ns
+     - 77.3 ns
+     - 1.35
+     - within 1.5
    * - fall settling, Ika 4 uA
-     - 67.6 ns
+     - 74.3 ns
      - 58.9 ns
-     - 1.15
+     - 1.26
      - within 1.5
    * - IX 8 ns after the falling edge, no Ika, n UT C / t
-     - 6.07 uA
+     - 6.66 uA
      - 8.71 uA
-     - 0.70
+     - 0.77
      - within 1.5
    * - fall settling, no Ika
-     - 342.3 ns
+     - 375.8 ns
      - 119.4 ns
-     - 2.87
+     - 3.15
      - listed miss
    * - sigma of copy 3 at 14 uA, tt and 1.08 V, 40 samples
      - 0.672 %
@@ -809,11 +866,11 @@ signoff run of commit 282302e in the section Results.
      - 0.89
      - within 1.5
 
-The settling estimates run up to 23 % long because they take the gate line at
-its value at 22 uA, 1132 fF, while the gate capacitance of the 20 copier units
-at ss falls to about 703 fF at 2 uA (the ss table). The falling step spends
+The settling estimates run up to 35 % long because they take the gate line at
+its value at 22 uA, 1243 fF, while the gate capacitance of the 20 copier units
+at ss falls to about 812 fF at 2 uA (the ss table). The falling step spends
 most of its time at low current, so it is hit hardest. The tail at 8 ns is
-30 % short because IX is still near 8.7 uA there, in moderate inversion,
+23 % short because IX is still near 8.7 uA there, in moderate inversion,
 where gm/ID lies below the 1 / (n UT) of the tail formula. The sigma of 40
 extracted samples scatters by about 11 % around its true value, and 40
 samples of the schematic in tests/test_copier_bench.py give 0.673 % against

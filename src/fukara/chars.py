@@ -20,7 +20,8 @@ COLUMNS = ("l_um", "vds_v", "vgs_v", "id_per_w_ua_um", "gm_id_per_v", "gds_id_pe
            "vdsat_mv")
 QUANTITIES = COLUMNS[3:]
 MODELS = "cornerMOSlv.lib"
-OPVARS = ("ids", "gm", "gds", "cgg", "vdss")
+# cgg of the PSP model leaves out the gate overlaps, so Cgg of a table is cgg + cgsol + cgdol
+OPVARS = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "vdss")
 
 
 class CharsError(ValueError):
@@ -139,10 +140,11 @@ def _sweep_rows(path: Path, device: str, supply: float) -> list[tuple]:
         if abs(abs(values[0]) - vgs) > 1e-6 or abs(abs(values[1]) - vds) > 1e-6:
             raise CharsError(f"{path}:{number}: the point is not VGS {vgs:g} V, VDS {vds:g} V of the grid")
         for index, length in enumerate(LENGTHS_UM):
-            ids, gm, gds, cgg, vdss = values[2 + index * len(OPVARS):2 + (index + 1) * len(OPVARS)]
+            ids, gm, gds, cgg, cgsol, cgdol, vdss = values[2 + index * len(OPVARS):2 + (index + 1) * len(OPVARS)]
+            gate_cap = cgg + cgsol + cgdol
             if ids <= 0:
                 raise CharsError(f"{path}:{number}: the drain current of L {length:g} um is not positive")
-            rows.append((length, vds, vgs, 1e6 * ids / WIDTH_UM, gm / ids, gds / ids, 1e15 * cgg / WIDTH_UM,
+            rows.append((length, vds, vgs, 1e6 * ids / WIDTH_UM, gm / ids, gds / ids, 1e15 * gate_cap / WIDTH_UM,
                          1e3 * abs(vdss)))
     rows.sort(key=lambda row: row[:3])
     return rows

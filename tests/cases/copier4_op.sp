@@ -11,7 +11,8 @@ vix ix 0 {vix}
 xdut vdd vcp iin icp1 icp2 icp3 ix copier4
 .control
 op
-let cgg_ff = 1e15 * (@n.xdut.xmin_1.nsg13_lv_pmos[cgg] + @n.xdut.xmin_2.nsg13_lv_pmos[cgg] + @n.xdut.xmin_3.nsg13_lv_pmos[cgg] + @n.xdut.xmin_4.nsg13_lv_pmos[cgg] + @n.xdut.xmcp1_1.nsg13_lv_pmos[cgg] + @n.xdut.xmcp1_2.nsg13_lv_pmos[cgg] + @n.xdut.xmcp1_3.nsg13_lv_pmos[cgg] + @n.xdut.xmcp1_4.nsg13_lv_pmos[cgg] + @n.xdut.xmcp2_1.nsg13_lv_pmos[cgg] + @n.xdut.xmcp2_2.nsg13_lv_pmos[cgg] + @n.xdut.xmcp2_3.nsg13_lv_pmos[cgg] + @n.xdut.xmcp2_4.nsg13_lv_pmos[cgg] + @n.xdut.xmcp3_1.nsg13_lv_pmos[cgg] + @n.xdut.xmcp3_2.nsg13_lv_pmos[cgg] + @n.xdut.xmcp3_3.nsg13_lv_pmos[cgg] + @n.xdut.xmcp3_4.nsg13_lv_pmos[cgg] + @n.xdut.xmix_1.nsg13_lv_pmos[cgg] + @n.xdut.xmix_2.nsg13_lv_pmos[cgg] + @n.xdut.xmix_3.nsg13_lv_pmos[cgg] + @n.xdut.xmix_4.nsg13_lv_pmos[cgg])
+* the model's cgg leaves out the gate overlaps cgsol and cgdol
+let cgg_ff = 1e15 * (@n.xdut.xmin_1.nsg13_lv_pmos[cgg] + @n.xdut.xmin_1.nsg13_lv_pmos[cgsol] + @n.xdut.xmin_1.nsg13_lv_pmos[cgdol] + @n.xdut.xmin_2.nsg13_lv_pmos[cgg] + @n.xdut.xmin_2.nsg13_lv_pmos[cgsol] + @n.xdut.xmin_2.nsg13_lv_pmos[cgdol] + @n.xdut.xmin_3.nsg13_lv_pmos[cgg] + @n.xdut.xmin_3.nsg13_lv_pmos[cgsol] + @n.xdut.xmin_3.nsg13_lv_pmos[cgdol] + @n.xdut.xmin_4.nsg13_lv_pmos[cgg] + @n.xdut.xmin_4.nsg13_lv_pmos[cgsol] + @n.xdut.xmin_4.nsg13_lv_pmos[cgdol] + @n.xdut.xmcp1_1.nsg13_lv_pmos[cgg] + @n.xdut.xmcp1_1.nsg13_lv_pmos[cgsol] + @n.xdut.xmcp1_1.nsg13_lv_pmos[cgdol] + @n.xdut.xmcp1_2.nsg13_lv_pmos[cgg] + @n.xdut.xmcp1_2.nsg13_lv_pmos[cgsol] + @n.xdut.xmcp1_2.nsg13_lv_pmos[cgdol] + @n.xdut.xmcp1_3.nsg13_lv_pmos[cgg] + @n.xdut.xmcp1_3.nsg13_lv_pmos[cgsol] + @n.xdut.xmcp1_3.nsg13_lv_pmos[cgdol] + @n.xdut.xmcp1_4.nsg13_lv_pmos[cgg] + @n.xdut.xmcp1_4.nsg13_lv_pmos[cgsol] + @n.xdut.xmcp1_4.nsg13_lv_pmos[cgdol] + @n.xdut.xmcp2_1.nsg13_lv_pmos[cgg] + @n.xdut.xmcp2_1.nsg13_lv_pmos[cgsol] + @n.xdut.xmcp2_1.nsg13_lv_pmos[cgdol] + @n.xdut.xmcp2_2.nsg13_lv_pmos[cgg] + @n.xdut.xmcp2_2.nsg13_lv_pmos[cgsol] + @n.xdut.xmcp2_2.nsg13_lv_pmos[cgdol] + @n.xdut.xmcp2_3.nsg13_lv_pmos[cgg] + @n.xdut.xmcp2_3.nsg13_lv_pmos[cgsol] + @n.xdut.xmcp2_3.nsg13_lv_pmos[cgdol] + @n.xdut.xmcp2_4.nsg13_lv_pmos[cgg] + @n.xdut.xmcp2_4.nsg13_lv_pmos[cgsol] + @n.xdut.xmcp2_4.nsg13_lv_pmos[cgdol] + @n.xdut.xmcp3_1.nsg13_lv_pmos[cgg] + @n.xdut.xmcp3_1.nsg13_lv_pmos[cgsol] + @n.xdut.xmcp3_1.nsg13_lv_pmos[cgdol] + @n.xdut.xmcp3_2.nsg13_lv_pmos[cgg] + @n.xdut.xmcp3_2.nsg13_lv_pmos[cgsol] + @n.xdut.xmcp3_2.nsg13_lv_pmos[cgdol] + @n.xdut.xmcp3_3.nsg13_lv_pmos[cgg] + @n.xdut.xmcp3_3.nsg13_lv_pmos[cgsol] + @n.xdut.xmcp3_3.nsg13_lv_pmos[cgdol] + @n.xdut.xmcp3_4.nsg13_lv_pmos[cgg] + @n.xdut.xmcp3_4.nsg13_lv_pmos[cgsol] + @n.xdut.xmcp3_4.nsg13_lv_pmos[cgdol] + @n.xdut.xmix_1.nsg13_lv_pmos[cgg] + @n.xdut.xmix_1.nsg13_lv_pmos[cgsol] + @n.xdut.xmix_1.nsg13_lv_pmos[cgdol] + @n.xdut.xmix_2.nsg13_lv_pmos[cgg] + @n.xdut.xmix_2.nsg13_lv_pmos[cgsol] + @n.xdut.xmix_2.nsg13_lv_pmos[cgdol] + @n.xdut.xmix_3.nsg13_lv_pmos[cgg] + @n.xdut.xmix_3.nsg13_lv_pmos[cgsol] + @n.xdut.xmix_3.nsg13_lv_pmos[cgdol] + @n.xdut.xmix_4.nsg13_lv_pmos[cgg] + @n.xdut.xmix_4.nsg13_lv_pmos[cgsol] + @n.xdut.xmix_4.nsg13_lv_pmos[cgdol])
 let ix_ua = 1e6 * i(vix)
 let gm_id_input = @n.xdut.xmin_1.nsg13_lv_pmos[gm] / @n.xdut.xmin_1.nsg13_lv_pmos[ids]
 let vdsat_copier_mv = 1000 * @n.xdut.xmix_1.nsg13_lv_pmos[vdss]

@@ -8,7 +8,7 @@ op
 let id_per_w_ua_um = 1e6 * @n.xm.nsg13_lv_pmos[ids] / 5
 let gm_id_per_v = @n.xm.nsg13_lv_pmos[gm] / @n.xm.nsg13_lv_pmos[ids]
 let gds_id_per_v = @n.xm.nsg13_lv_pmos[gds] / @n.xm.nsg13_lv_pmos[ids]
-let cgg_per_w_ff_um = 1e15 * @n.xm.nsg13_lv_pmos[cgg] / 5
+let cgg_per_w_ff_um = 1e15 * (@n.xm.nsg13_lv_pmos[cgg] + @n.xm.nsg13_lv_pmos[cgsol] + @n.xm.nsg13_lv_pmos[cgdol]) / 5
 let vdsat_mv = 1e3 * abs(@n.xm.nsg13_lv_pmos[vdss])
 print id_per_w_ua_um gm_id_per_v gds_id_per_v cgg_per_w_ff_um vdsat_mv
 .endc
