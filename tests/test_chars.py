@@ -1,4 +1,6 @@
+import signal
 import subprocess
+import time
 from pathlib import Path
 
 import pytest
@@ -161,9 +163,35 @@ def test_chars_refusals_write_nothing(tmp_path, arguments, name):
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert name in result.stderr
+    # refused before the progress bar is drawn
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("fukara: "), result.stderr
     assert sorted(path.name for path in out.iterdir()) == [sentinel.name]
     assert sentinel.read_bytes() == b"earlier table\n"
     assert not list(build.rglob("chars.txt"))
+
+
+def test_interrupt_keeps_earlier_tables(tmp_path):
+    out, build = tmp_path / "out", tmp_path / "build"
+    out.mkdir()
+    earlier = {name: f"earlier {name}\n".encode() for name in COMMITTED}
+    for name, data in earlier.items():
+        (out / name).write_bytes(data)
+    process = subprocess.Popen([str(FUKARA), "chars", "--jobs", "1", "--out", str(out), "--build", str(build)],
+                               cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    first = build / "sg13_lv_nmos.mos_tt" / "deck.sp"
+    for _ in range(1200):
+        if first.exists() or process.poll() is not None:
+            break
+        time.sleep(0.05)
+    assert first.exists() and process.poll() is None, "the first run did not start"
+    process.send_signal(signal.SIGINT)
+    _, errors = process.communicate(timeout=300)
+    assert process.returncode == 130
+    assert errors == "fukara: chars was interrupted; no table was written\n"
+    assert {path.name: path.read_bytes() for path in out.iterdir()} == earlier
+    # queued runs are cancelled, so only the first run folder exists
+    assert [path.name for path in build.iterdir()] == ["sg13_lv_nmos.mos_tt"]
 
 
 def test_failed_run_keeps_earlier_tables(tmp_path, monkeypatch):

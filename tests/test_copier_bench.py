@@ -8,6 +8,7 @@ import pytest
 
 from doctables import list_table, quantity
 from fukara import kit, measure, predict, spice
+from fukara.record import unit_of
 
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches/copier_post.py"
@@ -243,12 +244,13 @@ def test_doc_estimates_are_this_run(estimates):
 def test_quoted_estimates(bench, line, estimates, operating_point, samples):
     """Prints the estimates and their inputs; make predictions shows them."""
     _, printed = bench
-    print(f"gate line {line.cap_ff:g} fF and gm/ID {line.gm_id:g} at {line.at_ua:g} uA, ss, from the record; "
-          f"schematic gm/ID of the input at 22 uA, ss: {operating_point['gm_id_input']:.3f}, "
-          f"at 14 uA, tt, 1.08 V: {samples['gm_id_input']:.3f}")
+    print(f"gate line {line.cap_ff:g} fF and gm/ID {line.gm_id:g} 1/V at {line.at_ua:g} uA, ss, from the record; "
+          f"schematic gm/ID of the input at 22 uA, ss: {operating_point['gm_id_input']:.3f} 1/V, "
+          f"at 14 uA, tt, 1.08 V: {samples['gm_id_input']:.3f} 1/V")
     for figure, value in estimates.items():
-        print(f"{figure}: {value:.4g}")
+        unit = "ns" if "settling" in figure else ("uA" if figure.startswith("IX") else "%")
+        print(f"{figure}: {value:.4g} {unit}")
     for name in sorted(printed):
-        print(f"schematic bench at ss, {name}: {printed[name]:.4g}")
+        print(f"schematic bench at ss, {name}: {printed[name]:.4g} {unit_of(name)}")
     print(f"schematic copy 3 over 40 samples: sigma {samples['copy3_sigma_pct']:.4g} %, "
           f"mean {samples['copy3_mean_pct']:.4g} %")

@@ -101,7 +101,7 @@ def db():
 
 @pytest.fixture(scope="module")
 def drawn(committed):
-    return committed, layout.copier4(committed)
+    return committed, layout.copier(committed)
 
 
 @pytest.fixture(scope="module")
@@ -130,7 +130,7 @@ def test_pins(db, drawn):
                 inside_pin = any(polygon.inside(point) for polygon in pins.each())
                 inside_metal = any(polygon.inside(point) for polygon in metal.each())
                 labels[shape.text.string] = inside_pin and inside_metal
-    for port in netlist.copier4_ports(loaded):
+    for port in netlist.copier_ports(loaded):
         assert labels.get(port) is True, port
 
 

@@ -35,13 +35,13 @@ def two_folds(record_data):
 
 def test_small_copier_against_its_circuit(root, two_folds):
     expected = parsed((root / "tests/cases/copier_2folds_1unit.spice").read_text())
-    written = parsed(netlist.copier4(two_folds, SOURCE))
+    written = parsed(netlist.copier(two_folds, SOURCE))
     assert written[0] == expected[0]
     assert sorted(written[1].elements()) == sorted(expected[1].elements())
 
 
 def test_units_are_repeated_instances(committed):
-    _, devices = parsed(netlist.copier4(committed, SOURCE))
+    _, devices = parsed(netlist.copier(committed, SOURCE))
     mirror = [device for device in devices.elements() if device[1] == "iin" and device[2] == "vdd"]
     assert len(mirror) == (committed.folds + 1) * committed.groups["copier"].units
     assert all(count == committed.groups["copier"].units for device, count in devices.items()
@@ -49,7 +49,7 @@ def test_units_are_repeated_instances(committed):
 
 
 def test_generator_line(committed):
-    first = netlist.copier4(committed, SOURCE).splitlines()[0]
+    first = netlist.copier(committed, SOURCE).splitlines()[0]
     assert first.startswith("*")
     assert "fukara build" in first
     assert SOURCE in first

@@ -4,6 +4,7 @@ import pytest
 
 from doctables import list_table, quantity
 from fukara import kit, spice
+from fukara.record import unit_of
 
 ROOT = Path(__file__).resolve().parents[1]
 DOC = ROOT / "doc/copier.rst"
@@ -135,16 +136,17 @@ def test_doc_trade_table_holds_this_record(committed, operating_points):
 def test_quoted_predictions(committed, operating_points, errors):
     """Prints the figures that the copier's sizing sections quote; make predictions shows them."""
     for name, value in committed.predicted.items():
-        print(f"record {name}: {value:g}")
+        print(f"record {name}: {value:g} {unit_of(name)}")
     for (figure, corner), (name, run_corner, simulated_name) in COMPARED.items():
         predicted, simulated = committed.predicted[name], operating_points[run_corner][simulated_name]
-        print(f"{figure} at {corner}: tables {predicted:g}, ngspice {simulated:.4g}, "
+        unit = unit_of(name)
+        print(f"{figure} at {corner}: tables {predicted:g} {unit}, ngspice {simulated:.4g} {unit}, "
               f"difference {100 * (predicted - simulated) / simulated:+.1f} %")
     for figure, name in ERRORS.items():
         predicted, simulated = committed.predicted[f"{name}_tt_ua"], errors[f"{name}_ua"]
-        print(f"{figure}: tables {predicted:.4g}, ngspice {simulated:.4g}, ratio {predicted / simulated:.2f}")
+        print(f"{figure}: tables {predicted:.4g} uA, ngspice {simulated:.4g} uA, ratio {predicted / simulated:.2f}")
     for corner in ("tt", "ss"):
         for name, value in sorted(operating_points[corner].items()):
-            print(f"{corner} {name}: {value:.4g}")
+            print(f"{corner} {name}: {value:.4g} {unit_of(name)}")
     for name, value in sorted(errors.items()):
-        print(f"tt {name}: {value:.4g}")
+        print(f"tt {name}: {value:.4g} {unit_of(name)}")

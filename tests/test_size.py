@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -76,10 +77,11 @@ def test_garbled_table_line_is_refused(tmp_path):
     ("--fold-current", "0", "fold-current:"),
     ("--fold-current", "-4u", "fold-current:"),
     ("--fold-current", "4q", "fold-current"),
-    ("--vdd", "0.9", "vdd:"),
+    ("--vdd", "0.9", "vdd and folds:"),
+    ("--keep-alive", "0", "keep-alive:"),
 ])
 def test_arguments_are_refused(tmp_path, argument, value, message):
-    arguments = list(COMMAND)
+    arguments = COMMAND + ["--keep-alive", "2u"]
     arguments[arguments.index(argument) + 1] = value
     result, out = sized_into(tmp_path, TABLES, *arguments)
     assert result.returncode != 0
@@ -98,7 +100,7 @@ def test_supply_of_1v08_is_refused(tmp_path):
     arguments[arguments.index("--vdd") + 1] = "1.08"
     result, out = sized_into(tmp_path, TABLES, *arguments)
     assert result.returncode != 0
-    assert "vdd:" in result.stderr
+    assert "vdd and folds:" in result.stderr
     assert out.read_text() == SENTINEL
 
 
@@ -133,7 +135,7 @@ def test_choose_excludes_sigma_just_past_the_budget():
     over, under = copier(1000.0, sigma_ua=0.0951), copier(1200.0, sigma_ua=0.0949)
     chosen, _ = size.choose(REQUEST, [over, under], [cascode(20.0)])
     assert chosen is under
-    with pytest.raises(size.SizeError, match="fold-current"):
+    with pytest.raises(size.SizeError, match="fold-current and folds: "):
         size.choose(REQUEST, [over], [cascode(20.0)])
 
 
@@ -142,7 +144,7 @@ def test_choose_stack_at_and_just_past_the_room():
     fits = copier(1000.0, vdsat_mv=260.0)
     chosen, _ = size.choose(REQUEST, [fits], [cascode(20.0, vdsat_mv=150.0)])
     assert chosen is fits
-    with pytest.raises(size.SizeError, match="vdd: "):
+    with pytest.raises(size.SizeError, match="vdd and folds: "):
         size.choose(REQUEST, [fits], [cascode(20.0, vdsat_mv=150.1)])
 
 
@@ -164,3 +166,101 @@ def test_record_holds_every_prediction(committed):
     assert committed.predicted["ix_stack_ss_mv"] <= committed.predicted["stack_room_ss_mv"]
     assert committed.predicted["copy3_sigma_ua"] <= size.COPIER_SIGMA_BUDGET_UA
 
+
+
+def table_row(name, length, vds, vgs):
+    """The ID/W of one point of a committed table, read from its text."""
+    for line in (TABLES / name).read_text().splitlines()[2:]:
+        values = [float(field) for field in line.split()]
+        if values[:3] == [length, vds, vgs]:
+            return values[3]
+    raise AssertionError(f"{name} has no point L {length} um, VDS {vds} V, VGS {vgs} V")
+
+
+@pytest.fixture(scope="module")
+def spans():
+    return size.current_spans(size.load_tables(TABLES))
+
+
+def test_range_at_four_folds_from_the_tables(spans):
+    # the narrowest copier of the search, 22.4 um at the longest L of 2 um, at the top of the ss table
+    # carries the least full-scale current, and the 0.16 uA band over 5 IF sets the bottom
+    top_ua = table_row("sg13_lv_pmos.mos_ss.txt", 2.0, 0.3, 1.08) * 22.4
+    low, high = size.fold_current_range(4, 2.0, spans)
+    assert high == pytest.approx((top_ua - 2.0) / 5, rel=1e-6)
+    assert low == pytest.approx(0.16 / 5, rel=1e-6)
+
+
+RANGE = re.compile(r"fold-current must lie within (\S+) to (\S+) uA|lies outside (\S+) to (\S+) uA")
+
+
+def refusal(tmp_path, *changes):
+    arguments = list(COMMAND)
+    for argument, value in zip(changes[::2], changes[1::2]):
+        if argument in arguments:
+            arguments[arguments.index(argument) + 1] = value
+        else:
+            arguments += [argument, value]
+    result, out = sized_into(tmp_path, TABLES, *arguments)
+    assert result.returncode != 0
+    assert out.read_text() == SENTINEL
+    lines = result.stderr.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("fukara: "), result.stderr
+    return lines[0].removeprefix("fukara: ")
+
+
+def named_range(message):
+    match = RANGE.search(message)
+    assert match is not None, message
+    low, high = [float(value) for value in match.groups() if value is not None]
+    return low, high
+
+
+@pytest.mark.parametrize("value", ["4", "100u", "1e-9u"])
+def test_fold_current_outside_the_range_is_refused(tmp_path, spans, value):
+    message = refusal(tmp_path, "--fold-current", value)
+    assert message.startswith("fold-current: ")
+    low, high = named_range(message)
+    exact = size.fold_current_range(4, 2.0, spans)
+    assert low == pytest.approx(exact[0], rel=0.01) and low >= exact[0]
+    assert high == pytest.approx(exact[1], rel=0.01) and high <= exact[1]
+
+
+def test_just_below_the_bottom_is_refused(tmp_path, spans):
+    low, _ = size.fold_current_range(4, 2.0, spans)
+    message = refusal(tmp_path, "--fold-current", f"{low * 0.999:.6g}u")
+    assert message.startswith("fold-current: ")
+    assert named_range(message)[0] == pytest.approx(low, rel=0.01)
+
+
+def test_just_above_the_bottom_is_sized(tmp_path, spans):
+    low, _ = size.fold_current_range(4, 2.0, spans)
+    value = float(f"{low * 1.001:.6g}")
+    result, out = sized_into(tmp_path, TABLES, "size", "folder", "--folds", "4", "--fold-current", f"{value}u",
+                             "--vdd", "1.2")
+    assert result.returncode == 0, result.stderr
+    assert record.load(out).fold_current_ua == value
+
+
+def test_just_past_the_top_is_refused_naming_folds_and_the_range(tmp_path, spans):
+    _, high = size.fold_current_range(4, 2.0, spans)
+    message = refusal(tmp_path, "--fold-current", f"{high * 1.001:.6g}u")
+    # fewer folds would fit this fold current, so folds is named first
+    assert message.startswith("folds: ")
+    assert "at most 3 folds fit" in message
+    assert named_range(message)[1] == pytest.approx(high, rel=0.01)
+
+
+def test_just_below_the_top_fails_the_sigma_budget(tmp_path, spans):
+    _, high = size.fold_current_range(4, 2.0, spans)
+    message = refusal(tmp_path, "--fold-current", f"{high * 0.999:.6g}u")
+    assert message.startswith("fold-current and folds: no copier of the search meets the sigma budget")
+
+
+def test_many_folds_are_refused_naming_folds(tmp_path, spans):
+    top_ua = table_row("sg13_lv_pmos.mos_ss.txt", 2.0, 0.3, 1.08) * 22.4
+    largest = int((top_ua - 2.0) / 4.0) - 1
+    assert size.fold_current_range(2, 2.0, spans)[0] < 4.0 < size.fold_current_range(2, 2.0, spans)[1]
+    message = refusal(tmp_path, "--folds", str(largest + 10))
+    assert message.startswith("folds: ")
+    assert f"at most {largest} folds fit" in message

@@ -166,13 +166,20 @@ def cores() -> int:
     return len(os.sched_getaffinity(0))
 
 
-def run(devices: list[str], sections: list[str], out: Path, build: Path, command: str, jobs: int | None = None,
-        progress=None) -> list[Path]:
-    """Runs one batch deck per device and corner and writes their tables, or writes none."""
+def check(devices: list[str], sections: list[str]) -> dict[str, kit.Corner]:
+    """The locked corner of each section, once every device and section is known to the kit."""
+    if not sections:
+        raise CharsError("corners: no corner named")
     for device in devices:
         check_device(device)
     known = kit_sections()
-    corners = {section: corner_of(section, known) for section in sections}
+    return {section: corner_of(section, known) for section in sections}
+
+
+def run(devices: list[str], sections: list[str], out: Path, build: Path, command: str, jobs: int | None = None,
+        progress=None) -> list[Path]:
+    """Runs one batch deck per device and corner and writes their tables, or writes none."""
+    corners = check(devices, sections)
     work = [(device, section) for device in devices for section in sections]
     workers = max(1, min(jobs or cores(), cores(), len(work)))
 
@@ -187,8 +194,12 @@ def run(devices: list[str], sections: list[str], out: Path, build: Path, command
             progress(item)
         return render(rows, header(device, section, corner, command))
 
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    # queued runs are cancelled on a failure or an interrupt, and only the running ones are waited for
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
         texts = list(pool.map(one, work))
+    finally:
+        pool.shutdown(cancel_futures=True)
     paths = []
     for (device, section), text in zip(work, texts):
         path = out / file_name(device, section)

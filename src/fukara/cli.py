@@ -3,15 +3,23 @@ from pathlib import Path
 
 import click
 from rich.console import Console
-from rich.table import Table
+from rich.table import Column, Table
 
-from fukara import chars, kit, layout, netlist, rings, size, spice
-from fukara.record import RecordError, load, write_atomic
+from fukara import chars, kit, layout, netlist, predict, rings, size, spice
+from fukara.record import RecordError, load, unit_of, write_atomic
 
 
-def _fail(message: str) -> None:
+def _fail(message: str, code: int = 2) -> None:
     Console(stderr=True, highlight=False, emoji=False).print(f"fukara: {message}", markup=False, soft_wrap=True)
-    sys.exit(2)
+    sys.exit(code)
+
+
+def _drop(progress) -> None:
+    # erase the bar and silence its console, since a progress display that stops on its own leaves the
+    # bar, and a blank line when stderr is not a terminal, before the message
+    progress.live.transient = True
+    progress.live.stop()
+    progress.console.quiet = True
 
 
 @click.group()
@@ -33,8 +41,10 @@ def chars_command(devices, corners: str, out_dir: Path, build_dir: Path, jobs: i
     """Write gm/ID, ID/W, gds/ID, Cgg/W and vdsat tables of each device at each corner."""
     devices = list(devices) or list(kit.DEVICES)
     sections = [name.strip() for name in corners.split(",") if name.strip()]
-    if not sections:
-        _fail("corners: no corner named")
+    try:
+        chars.check(devices, sections)
+    except (chars.CharsError, kit.KitError) as error:
+        _fail(f"{error}; no table was written")
     command = "fukara chars " + " ".join(
         [f"--device {device}" for device in devices] + [f"--corners {','.join(sections)}"])
     from rich.progress import BarColumn, MofNCompleteColumn, Progress, TextColumn, TimeElapsedColumn
@@ -48,8 +58,11 @@ def chars_command(devices, corners: str, out_dir: Path, build_dir: Path, jobs: i
         try:
             paths = chars.run(devices, sections, out_dir, build_dir, command, jobs, done)
         except (chars.CharsError, spice.SpiceError, kit.KitError) as error:
-            progress.stop()
+            _drop(progress)
             _fail(f"{error}; no table was written")
+        except KeyboardInterrupt:
+            _drop(progress)
+            _fail("chars was interrupted; no table was written", 130)
     table = Table("table", "points")
     for path in paths:
         table.add_row(str(path), str(sum(1 for _ in path.open()) - 2))
@@ -82,10 +95,11 @@ def size_group():
               help="Ika, the keep-alive current added to the copier's input")
 @click.option("--tables", "table_dir", default=Path("tables"), type=click.Path(path_type=Path), show_default=True,
               help="folder of the tables that fukara chars writes")
-@click.option("--out", "out_path", default=Path("designs/folder4/sized.json"), type=click.Path(path_type=Path),
-              show_default=True, help="the sizing record to write")
-def size_folder(folds: int, fold_current: str, vdd: float, keep_alive: str, table_dir: Path, out_path: Path):
+@click.option("--out", "out_path", default=None, type=click.Path(path_type=Path),
+              show_default="designs/folderN/sized.json for N folds", help="the sizing record to write")
+def size_folder(folds: int, fold_current: str, vdd: float, keep_alive: str, table_dir: Path, out_path: Path | None):
     """Size the folder's copier and its cascode and write the sizing record."""
+    out_path = out_path or Path(f"designs/folder{folds}/sized.json")
     request = size.Request(folds, _microamps("fold-current", fold_current), vdd,
                            _microamps("keep-alive", keep_alive))
     command = f"fukara size folder --folds {folds} --fold-current {fold_current} --vdd {vdd:g}"
@@ -93,17 +107,19 @@ def size_folder(folds: int, fold_current: str, vdd: float, keep_alive: str, tabl
         command += f" --keep-alive {keep_alive}"
     try:
         sized = size.folder(request, table_dir, command)
-    except (size.SizeError, chars.CharsError, RecordError, kit.KitError) as error:
+    except (size.SizeError, chars.CharsError, RecordError, kit.KitError, predict.PredictError) as error:
         _fail(f"{error}; {out_path} was not written")
     write_atomic(out_path, size.render(sized))
-    table = Table("group", "W / L", "fingers", "units", "gate area")
+    table = Table(Column("group", no_wrap=True), "unit W / L (um)", "fingers", "units", "device W / L (um)",
+                  "device gate area (um2)")
     for name, group in sized.groups.items():
-        table.add_row(name, f"{group.total_w_um:g} um / {group.l_um:g} um", str(group.fingers), str(group.units),
-                      f"{group.area_um2:g} um2")
+        table.add_row(name, f"{group.w_um:g} / {group.l_um:g}", str(group.fingers), str(group.units),
+                      f"{group.total_w_um:g} / {group.l_um:g}", f"{group.area_um2:g}")
     console = Console(highlight=False, emoji=False)
     console.print(table)
     for name, value in sized.predicted.items():
-        console.print(f"{name} = {value:g}")
+        console.print(f"{name} = {value:g} {unit_of(name)}")
+    console.print(f"cells: {netlist.copier_cell(sized)}, written by fukara build folder {out_path}")
     console.print(f"wrote {out_path}")
 
 
@@ -116,21 +132,23 @@ def build():
 @click.argument("record_path", metavar="RECORD", type=click.Path(path_type=Path))
 @click.option("--cells", "cells_dir", default=Path("cells"), type=click.Path(path_type=Path),
               help="folder of the committed netlists")
-@click.option("--build", "build_dir", default=Path("build/folder4"), type=click.Path(path_type=Path),
-              help="folder of the layouts")
-def build_folder(record_path: Path, cells_dir: Path, build_dir: Path):
+@click.option("--build", "build_dir", default=None, type=click.Path(path_type=Path),
+              show_default="build/folderN for a record of N folds", help="folder of the layouts")
+def build_folder(record_path: Path, cells_dir: Path, build_dir: Path | None):
     """Build the cells of the folder from RECORD."""
     try:
         record = load(record_path)
-        text = netlist.copier4(record, record_path.as_posix())
-        drawing = layout.copier4(record)
+        text = netlist.copier(record, record_path.as_posix())
+        drawing = layout.copier(record)
     except (RecordError, kit.KitError, layout.LayoutError) as error:
         _fail(str(error))
-    netlist_path, layout_path = cells_dir / "copier4.spice", build_dir / "copier4.gds"
+    cell = netlist.copier_cell(record)
+    build_dir = build_dir or Path(f"build/folder{record.folds}")
+    netlist_path, layout_path = cells_dir / f"{cell}.spice", build_dir / f"{cell}.gds"
     write_atomic(netlist_path, text)
     layout.write_gds(drawing, layout_path)
     table = Table("cell", "netlist", "layout")
-    table.add_row("copier4", str(netlist_path), str(layout_path))
+    table.add_row(cell, str(netlist_path), str(layout_path))
     Console(highlight=False, emoji=False).print(table)
 
 

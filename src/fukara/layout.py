@@ -5,7 +5,7 @@ from pathlib import Path
 from fukara import kit
 from fukara.kit import (ACTIV, BOUNDARY, CONT, GATPOLY, METAL1, METAL1_PIN, METAL1_TEXT, METAL2, METAL2_PIN,
                         METAL2_TEXT, NWELL, VIA1)
-from fukara.netlist import device_names, output_net, um
+from fukara.netlist import copier_cell, device_names, output_net, um
 from fukara.record import FolderRecord
 
 # rules of the kit in nm, with the margins this generator keeps
@@ -154,7 +154,7 @@ def _centre(b):
     return (b.left + b.right) // 2
 
 
-def copier4(record: FolderRecord):
+def copier(record: FolderRecord):
     db = klayout_db()
     copier = record.groups["copier"]
     cascode = record.groups["copier_cascode"]
@@ -164,7 +164,7 @@ def copier4(record: FolderRecord):
     if copier.units % 4:
         raise LayoutError("groups.copier.units: must be a multiple of 4, two in each of two common-centroid rows")
 
-    d = Drawing(db, "copier4")
+    d = Drawing(db, copier_cell(record))
     unit = d.device(copier.w_um, copier.l_um, copier.fingers)
     dummy = d.device(copier.w_um / copier.fingers, copier.l_um, 1)
     unit_strips, dummy_strips = d.strips(unit), d.strips(dummy)

@@ -18,23 +18,28 @@ def _device(name, drain, gate, source, group):
             f"w={um(group.w_um)} l={um(group.l_um)} ng={group.fingers}")
 
 
-def copier4_ports(record: FolderRecord) -> list[str]:
+def copier_cell(record: FolderRecord) -> str:
+    return f"copier{record.folds}"
+
+
+def copier_ports(record: FolderRecord) -> list[str]:
     names = device_names(record.folds)
     return ["vdd", "vcp"] + [output_net(name) for name in names]
 
 
-def copier4(record: FolderRecord, source: str) -> str:
-    copier = record.groups["copier"]
+def copier(record: FolderRecord, source: str) -> str:
+    cell = copier_cell(record)
+    mirror = record.groups["copier"]
     cascode = record.groups["copier_cascode"]
     lines = [
-        f"* copier4, written by fukara build from {source}; edit the sizing record, not this file",
-        f".subckt copier4 {' '.join(copier4_ports(record))}",
+        f"* {cell}, written by fukara build from {source}; edit the sizing record, not this file",
+        f".subckt {cell} {' '.join(copier_ports(record))}",
     ]
     for name in device_names(record.folds):
         out = output_net(name)
-        for unit in range(1, copier.units + 1):
-            lines.append(_device(f"M{name}_{unit}", f"d{name}", "iin", "vdd", copier))
+        for unit in range(1, mirror.units + 1):
+            lines.append(_device(f"M{name}_{unit}", f"d{name}", "iin", "vdd", mirror))
         for unit in range(1, cascode.units + 1):
             lines.append(_device(f"C{name}_{unit}", out, "vcp", f"d{name}", cascode))
-    lines.append(".ends copier4")
+    lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"

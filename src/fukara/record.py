@@ -143,3 +143,17 @@ def write_atomic(path: str | Path, text: str) -> None:
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise
+
+
+SUFFIX_UNITS = {"mv": "mV", "ff": "fF", "ns": "ns", "ua": "uA", "pct": "%"}
+
+
+def unit_of(name: str) -> str:
+    """The unit of a figure such as copier_vdsat_ss_mv, from the last word of its name, or 1/V for a gm/ID."""
+    words = name.split("_")
+    if len(words) > 1 and words[-1] in SUFFIX_UNITS:
+        return SUFFIX_UNITS[words[-1]]
+    if any(words[k:k + 2] == ["gm", "id"] for k in range(len(words) - 1)):
+        return "1/V"
+    raise RecordError(f"{name}: no known unit, the name must end in "
+                      f"{', '.join('_' + suffix for suffix in SUFFIX_UNITS)} or hold gm_id")

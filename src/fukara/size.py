@@ -1,4 +1,6 @@
+import bisect
 import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -8,9 +10,9 @@ from fukara.record import DeviceGroup, FolderRecord, Made, parse
 DEVICE = "sg13_lv_pmos"
 # the copier is judged at the ss corner for headroom and settling, and at tt for mismatch
 NEEDED = ("mos_ss", "mos_tt")
-# the folder's bench load, 10 kOhm from out to vdd / 2, in the plan's Benches section
+# the folder's bench load, 10 kOhm from out to vdd / 2
 LOAD_KOHM = 10.0
-# the copier line of the breakpoint budget, and the headroom margin of the IX stack, in the plan's Budgets section
+# the copier's share of the breakpoint sigma at the highest breakpoint, and the headroom margin of the IX stack
 COPIER_SIGMA_BUDGET_UA = 0.095
 HEADROOM_MARGIN_MV = 1000 * predict.HEADROOM_MARGIN_V
 SETTLING_BAND_UA = 0.16
@@ -51,8 +53,10 @@ class Request:
             raise SizeError(f"fold-current: must be positive, not {self.fold_current_ua:g} uA")
         if not self.vdd > 0:
             raise SizeError(f"vdd: must be positive, not {self.vdd:g} V")
-        if self.keep_alive_ua < 0:
-            raise SizeError(f"keep-alive: must not be negative, not {self.keep_alive_ua:g} uA")
+        # the rise settling prediction starts from Ika, so a copier without it cannot be sized
+        if not self.keep_alive_ua > 0:
+            raise SizeError(f"keep-alive: must be positive, not {self.keep_alive_ua:g} uA, since the record's "
+                            f"rise settling is predicted from Ika")
 
     @property
     def full_scale_ua(self) -> float:
@@ -105,6 +109,98 @@ def copier_group(finger_um: float, l_um: float) -> DeviceGroup:
 def cascode_group(finger_um: float, l_um: float) -> DeviceGroup:
     return DeviceGroup(model=DEVICE, w_um=round(finger_um * CASCODE_FINGERS, 3), l_um=l_um,
                        fingers=CASCODE_FINGERS, units=CASCODE_UNITS)
+
+
+def _current_span(table: chars.Table, groups: list[DeviceGroup]) -> tuple[float, float]:
+    """The least and the most current in uA that every group can look up in the table at SATURATION_VDS_V.
+
+    A length between two of the table's own is solved at both neighbours with the density scaled by
+    length, as chars.Table.at_current does, so both neighbours bound it."""
+    ends = {}
+    for length in table.lengths:
+        ends[length] = [table.at_vgs(length, SATURATION_VDS_V, vgs).id_per_w_ua_um
+                        for vgs in (table.vgs[0], table.vgs[-1])]
+    least, most = 0.0, math.inf
+    for group in groups:
+        if not table.lengths[0] - 1e-9 <= group.l_um <= table.lengths[-1] + 1e-9:
+            raise SizeError(f"{table.path}: its lengths {table.lengths[0]:g} to {table.lengths[-1]:g} um do not "
+                            f"reach L {group.l_um:g} um of the search")
+        k = bisect.bisect_left(table.lengths, group.l_um - 1e-9)
+        exact = abs(table.lengths[k] - group.l_um) < 1e-9
+        for length in table.lengths[k:k + 1] if exact else table.lengths[k - 1:k + 1]:
+            scale = group.total_w_um * length / group.l_um
+            least = max(least, ends[length][0] * scale)
+            most = min(most, ends[length][1] * scale)
+    return least, most
+
+
+def current_spans(tables: dict[str, chars.Table]) -> dict[str, tuple[float, float]]:
+    """The copier currents that the search can look up, at full scale at ss and at the breakpoint at tt."""
+    copier_list = [copier_group(finger, l_um) for l_um in _grid(COPIER_L_UM, L_STEP_UM)
+                   for finger in _grid(COPIER_FINGER_UM, FINGER_STEP_UM)]
+    cascode_list = [cascode_group(finger, l_um) for l_um in _grid(CASCODE_L_UM, L_STEP_UM)
+                    for finger in _grid(CASCODE_FINGER_UM, FINGER_STEP_UM * 5)]
+    full = [_current_span(tables["mos_ss"], copier_list), _current_span(tables["mos_ss"], cascode_list)]
+    return {"full": (max(span[0] for span in full), min(span[1] for span in full)),
+            "breakpoint": _current_span(tables["mos_tt"], copier_list)}
+
+
+# each lookup of the search is at a copier current of (N + offset) IF + Ika, at its corner
+SHARES = {"full": (1, "(N + 1) IF + Ika", "ss"), "breakpoint": (-1, "(N - 1) IF + Ika", "tt")}
+
+
+def fold_current_range(folds: int, keep_alive_ua: float, spans: dict[str, tuple[float, float]]) -> tuple[float, float]:
+    """The fold currents in uA that can be sized at this fold count and keep-alive current.
+
+    Every lookup of the search must lie inside the tables, and the full-scale step (N + 1) IF must
+    exceed the settling band, or the rise settling time has no end point."""
+    # just above the band, since the settling prediction needs a step larger than the band
+    low, high = SETTLING_BAND_UA / (folds + 1) * (1 + 1e-9), math.inf
+    for name, (offset, _, _) in SHARES.items():
+        least, most = spans[name]
+        low = max(low, (least - keep_alive_ua) / (folds + offset))
+        high = min(high, (most - keep_alive_ua) / (folds + offset))
+    return low, high
+
+
+def _shown(value: float, rounding) -> str:
+    """value at 3 significant digits, rounded towards the inside of a range."""
+    step = 10.0 ** (math.floor(math.log10(value)) - 2)
+    return f"{rounding(value / step) * step:.3g}"
+
+
+def _range_text(folds: int, keep_alive_ua: float, spans: dict[str, tuple[float, float]]) -> str:
+    low, high = fold_current_range(folds, keep_alive_ua, spans)
+    return f"{_shown(low, math.ceil)} to {_shown(high, math.floor)} uA"
+
+
+def check_fold_current(request: Request, spans: dict[str, tuple[float, float]]) -> None:
+    """Refuses a fold current that cannot be sized, naming folds when fewer folds would fit."""
+    current, ika = request.fold_current_ua, request.keep_alive_ua
+
+    def fits(folds):
+        low, high = fold_current_range(folds, ika, spans)
+        return low <= current <= high
+
+    if fits(request.folds):
+        return
+    low, high = fold_current_range(2, ika, spans)
+    if high <= low:
+        raise SizeError(f"keep-alive: {ika:g} uA leaves no fold current that the tables can size")
+    if not fits(2):
+        raise SizeError(f"fold-current: {current:g} uA lies outside {_range_text(request.folds, ika, spans)}, "
+                        f"the range that can be sized at {request.folds} folds with Ika {ika:g} uA")
+    largest = 2
+    while largest + 1 < request.folds and fits(largest + 1):
+        largest += 1
+    # more folds only raise the copier currents, so the top end of a table is what they exceed
+    name = max(SHARES, key=lambda name: (request.folds + SHARES[name][0]) * current + ika - spans[name][1])
+    offset, formula, corner = SHARES[name]
+    raise SizeError(f"folds: {request.folds} folds of {current:g} uA put {formula} = "
+                    f"{(request.folds + offset) * current + ika:g} uA on the copier at {corner}, above the "
+                    f"{_shown(spans[name][1], math.floor)} uA that the tables can size; at most {largest} folds fit "
+                    f"this fold-current, and at {request.folds} folds fold-current must lie within "
+                    f"{_range_text(request.folds, ika, spans)}")
 
 
 @dataclass(frozen=True)
@@ -161,8 +257,9 @@ def choose(request: Request, copier_list: list[Copier], cascode_list: list[Casco
     matching = sorted((c for c in copier_list if c.sigma_ua <= COPIER_SIGMA_BUDGET_UA),
                       key=lambda c: (c.gate_line_ss_ff, c.group.area_um2))
     if not matching:
-        raise SizeError(f"fold-current: no copier of the search meets the sigma budget of "
-                        f"{COPIER_SIGMA_BUDGET_UA} uA at {request.breakpoint_ua:g} uA")
+        raise SizeError(f"fold-current and folds: no copier of the search meets the sigma budget of "
+                        f"{COPIER_SIGMA_BUDGET_UA} uA at the breakpoint current (N - 1) IF + Ika = "
+                        f"{request.breakpoint_ua:g} uA of {request.folds} folds of {request.fold_current_ua:g} uA")
     room = request.stack_room_mv - HEADROOM_MARGIN_MV
     pairs = []
     for cascode in cascode_list:
@@ -171,9 +268,10 @@ def choose(request: Request, copier_list: list[Copier], cascode_list: list[Casco
             pairs.append((best, cascode))
     if not pairs:
         least = min(c.vdsat_ss_mv for c in matching) + min(c.vdsat_ss_mv for c in cascode_list)
-        raise SizeError(f"vdd: at {request.vdd:g} V the IX stack at ss has {request.stack_room_mv:.0f} mV, and no "
-                        f"size of the search that meets the sigma budget fits in it (least stack "
-                        f"{least + HEADROOM_MARGIN_MV:.0f} mV with the {HEADROOM_MARGIN_MV:.0f} mV margin)")
+        raise SizeError(f"vdd and folds: at {request.vdd:g} V the IX stack at ss has {request.stack_room_mv:.0f} mV, "
+                        f"and no size of the search that meets the sigma budget fits in it at the full-scale "
+                        f"current (N + 1) IF + Ika = {request.full_scale_ua:g} uA of {request.folds} folds (least "
+                        f"stack {least + HEADROOM_MARGIN_MV:.0f} mV with the {HEADROOM_MARGIN_MV:.0f} mV margin)")
     smallest = min(pair[0].gate_line_ss_ff for pair in pairs)
     near = [pair for pair in pairs if pair[0].gate_line_ss_ff <= smallest * (1 + GATE_LINE_TOLERANCE)]
     return min(near, key=lambda pair: (pair[1].group.area_um2, pair[1].group.l_um, pair[0].gate_line_ss_ff))
@@ -227,6 +325,7 @@ def folder(request: Request, table_folder: Path, command: str) -> FolderRecord:
     """The sizing record of the folder's copier, from the tables in table_folder."""
     request.check()
     tables = load_tables(table_folder)
+    check_fold_current(request, current_spans(tables))
     copier, cascode = choose(request, copiers(request, tables), cascodes(request, tables))
     data = {
         "kit": kit.NAME,

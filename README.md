@@ -18,13 +18,18 @@ Magic and Netgen, and `signoff`, the project's sign-off command. Only a last lin
 is signed off. `SIGNOFF OPEN` means that every failure stands in `signoff/pending`, which lists each
 row, cell, fault and tool feature that is not built or not met yet.
 
+`make` and `make test` install fukara into the virtual environment `.venv` of the repository. The
+command is then `.venv/bin/fukara`, and `.venv/bin/fukara --help` lists its commands. After
+`. .venv/bin/activate` in a shell, it can be run as `fukara`, as in the table below.
+
 | Command | What it does |
 |---|---|
 | `fukara chars` | writes the gm/ID, ID/W, gds/ID, Cgg/W and vdsat tables of sg13_lv_nmos and sg13_lv_pmos at mos_tt, mos_ss and mos_ff into `tables/` (`make tables`) |
-| `fukara size folder --folds 4 --fold-current 4u --vdd 1.2` | sizes the copier and its cascode from the tables and writes `designs/folder4/sized.json` (`make sized`) |
-| `fukara build folder designs/folder4/sized.json` | writes the netlist `cells/copier4.spice` and the layout `build/folder4/copier4.gds` from the sizing record |
+| `fukara size folder --folds 4 --fold-current 4u --vdd 1.2` | sizes the copier and its cascode from the tables and writes `designs/folder4/sized.json` (`make sized`). For N folds the record is `designs/folderN/sized.json` unless `--out` names another file. A fold current or fold count that cannot be sized from the tables is refused, with the range of fold currents in the message |
+| `fukara build folder designs/folder4/sized.json` | writes the netlist `cells/copier4.spice` and the layout `build/folder4/copier4.gds` from the sizing record. The copier of a record of N folds is the cell copierN, written to `cells/copierN.spice` and `build/folderN/copierN.gds` |
 | `make netlists` | rewrites the committed netlists after a change to the record or the generators |
 | `make rings` | runs the guard-ring rule (`fukara rings`) on the GDS of every drawn cell |
+| `make spec-table` | writes doc/folder4_spec.rst, the table of the specification's rows, from `signoff/folder4.limits.toml` |
 | `make predictions` | runs the comparisons of the sizing record's predictions and the settling estimates with ngspice and prints the figures that doc/copier.rst quotes |
 | `signoff sim signoff/folder4.toml copier --corner ss` | runs the copier cell bench on the extracted copier4 at one corner, after `make views` |
 
