@@ -378,9 +378,8 @@ The layout is drawn by fukara build with the kit's pmos PCell and has these
 parts.
 
 - Two rows of mirror units, each unit of two fingers sharing its sources with
-  its neighbours at one gate pitch. The first row runs in, cp1, cp2, cp3, ix
-  and back, the second ix, cp3, cp2, cp1, in and back, so every device has its
-  centroid at the array's centre.
+  its neighbours at one gate pitch. The units are placed in the order of the
+  table below, which gives every device its centroid at the array's centre.
 - One dummy at each end of every row, with gate, source and drain at vdd.
 - The mirror gates joined in poly between the two rows and contacted to one
   Metal1 rail, which runs to iin.
@@ -391,6 +390,25 @@ parts.
   keeps a wider poly at least 70 nm from the activ.
 - Metal2 tracks over each row and Metal1 wires in a channel at the left.
 - A closed ntap guard ring tied to vdd around everything, inside one NWell.
+
+The rows are listed from the bottom up, and each unit is named by its device
+(in for min, cp1 for mcp1 and so on). A dummy is a single finger.
+tests/test_layout.py reads the same order from the drawn GDS and compares it
+unit by unit with this table. The planted drawing with two units of the first
+row exchanged (tests/faults/swapped_units.patch) must fail this comparison.
+
+.. list-table:: Order of the mirror units in each row
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Row
+     - Units from left to right
+   * - Mirror 1
+     - dummy in cp1 cp2 cp3 ix ix cp3 cp2 cp1 in dummy
+   * - Mirror 2
+     - dummy ix cp3 cp2 cp1 in in cp1 cp2 cp3 ix dummy
+   * - Cascode
+     - dummy in cp1 cp2 cp3 ix dummy
 
 Pins are labelled on Metal2 (iin, icp1 to icp3 and ix), on Metal1 (vcp) and on
 the ring's Metal1 (vdd). The signoff run at commit 282302e passed drc, lvs and

@@ -2,11 +2,13 @@ import os
 import subprocess
 import sys
 from collections import Counter, defaultdict, namedtuple
+from itertools import zip_longest
 from pathlib import Path
 
 import pytest
 
 from fukara import kit, layout, netlist, record
+from doctables import list_table
 from planted import build_copier4, patched_sources
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -172,16 +174,76 @@ def test_common_centroid_fault(db, committed, tmp_path, fault):
     assert centroid_misses(fingers)
 
 
+def drawn_units(fingers, record):
+    """The units of every row from left to right, rows from the bottom up, each named by its device."""
+    devices = {f"d{name}": name for name in netlist.device_names(record.folds)}
+    kinds = {"iin": ("Mirror", record.groups["copier"].fingers),
+             "vcp": ("Cascode", record.groups["copier_cascode"].fingers)}
+    rows = defaultdict(list)
+    for finger in fingers:
+        rows[finger.y].append(finger)
+
+    drawn = []
+    for y in sorted(rows):
+        row = sorted(rows[y], key=lambda finger: finger.x)
+        gates = {finger.gate for finger in row if not tied(finger)}
+        assert len(gates) == 1 and gates <= kinds.keys(), (y, gates)
+        kind, size = kinds[gates.pop()]
+        units, unit = [], []
+        for finger in row:
+            if tied(finger):
+                assert not unit, (y, unit)
+                units.append("dummy")
+                continue
+            unit.append(finger)
+            if len(unit) == size:
+                # a unit is named by the inner net on one of its ends
+                names = {devices[net] for part in unit for net in (part.source, part.drain) if net in devices}
+                assert len(names) == 1, (y, unit)
+                units.append(names.pop())
+                unit = []
+        assert not unit, (y, unit)
+        drawn.append((kind, units))
+    return drawn
+
+
+def unit_order_misses(fingers, record):
+    """Units whose device differs between the drawing and the order table of doc/copier.rst."""
+    table = list_table(ROOT / "doc/copier.rst", "Order of the mirror units in each row")
+    assert table[0] == ["Row", "Units from left to right"], table[0]
+    drawn = drawn_units(fingers, record)
+    assert len(table) - 1 == len(drawn), (table, drawn)
+
+    misses = []
+    for (label, cell), (kind, units) in zip(table[1:], drawn):
+        if label.split()[0] != kind:
+            misses.append((label, "row", label, kind))
+        for k, (documented, found) in enumerate(zip_longest(cell.split(), units)):
+            if documented != found:
+                misses.append((label, k, documented, found))
+    return misses
+
+
+def test_unit_order(committed, fingers):
+    assert unit_order_misses(fingers, committed) == []
+
+
+def test_unit_order_fault(db, committed, tmp_path):
+    src = patched_sources(FAULTS / "swapped_units.patch", tmp_path)
+    fingers = extract(db, build_copier4(src, tmp_path / "build"), committed.folds)
+    assert unit_order_misses(fingers, committed) == [("Mirror 1", 1, "in", "cp1"), ("Mirror 1", 2, "cp1", "in")]
+
+
 def test_odd_fingers(record_data):
     record_data["groups"]["copier"].update(fingers=3, w_um=6.3)
     with pytest.raises(layout.LayoutError, match="groups.copier.fingers"):
-        layout.copier4(record.parse(record_data))
+        layout.copier(record.parse(record_data))
 
 
 def test_units(record_data):
     record_data["groups"]["copier"].update(units=6)
     with pytest.raises(layout.LayoutError, match="groups.copier.units"):
-        layout.copier4(record.parse(record_data))
+        layout.copier(record.parse(record_data))
 
 
 def test_pcell_library_keeps_out_of_the_shared_temporary_folder(tmp_path):

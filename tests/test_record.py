@@ -67,6 +67,49 @@ def test_refused(record_data, tmp_path, outputs, change, field):
     assert f"{field}:" in refuse(path, outputs)
 
 
+def cascode(data, **values):
+    data["groups"]["copier_cascode"].update(values)
+    return data
+
+
+def reversed_keys(data):
+    if isinstance(data, dict):
+        return {key: reversed_keys(data[key]) for key in reversed(data)}
+    return data
+
+
+def faulted(output):
+    """The field of each fault that fukara printed, in the printed order."""
+    assert output.startswith("fukara: "), output
+    faults = [fault.partition(": ") for fault in output.removeprefix("fukara: ").rstrip("\n").split("; ")]
+    assert all(field and text for field, _, text in faults), output
+    return [field for field, _, _ in faults]
+
+
+@pytest.mark.parametrize("change, fields", [
+    (lambda data: (data.update(kit="nokit"), data["groups"].pop("copier_cascode")),
+     ["kit", "groups.copier_cascode"]),
+    (lambda data: copier(data, l_um=0.125, w_um=0.28), ["groups.copier.l_um", "groups.copier.w_um"]),
+    (lambda data: copier(data, l_um=0.125, w_um=0.55), ["groups.copier.l_um", "groups.copier.fingers"]),
+    (lambda data: (copier(data, model="sg13_lv_nmos"), cascode(data, model="sg13_lv_nmos")),
+     ["groups.copier.model", "groups.copier_cascode.model"]),
+    (lambda data: (data.pop("keep_alive_ua"), data.update(kit="nokit")), ["kit", "keep_alive_ua"]),
+    (lambda data: (copier(data, l_um=0.125), cascode(data, model="sg13_lv_nmos")),
+     ["groups.copier.l_um", "groups.copier_cascode.model"]),
+    (lambda data: copier(data, fingers=0, l_um=0.125), ["groups.copier.fingers", "groups.copier.l_um"]),
+    (lambda data: copier(data, w_um=-1.0, l_um=0.125), ["groups.copier.w_um", "groups.copier.l_um"]),
+], ids=["kit_no_cascode", "short_narrow", "short_small_finger", "both_nmos", "missing_kit", "short_cascode_nmos",
+        "no_fingers_short", "negative_width_short"])
+@pytest.mark.parametrize("order", ["written", "reversed"])
+def test_two_faults(record_data, tmp_path, outputs, change, fields, order):
+    change(record_data)
+    if order == "reversed":
+        record_data = reversed_keys(record_data)
+    path = tmp_path / "sized.json"
+    path.write_text(json.dumps(record_data))
+    assert sorted(faulted(refuse(path, outputs))) == sorted(fields)
+
+
 @pytest.mark.parametrize("values", [{"w_um": 0.3}, {"l_um": 0.13}, {"w_um": 0.58}], ids=["width", "length", "small_finger"])
 def test_minimum_accepted(record_data, values):
     group = record.parse(copier(record_data, **values)).groups["copier"]

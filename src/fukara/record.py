@@ -13,6 +13,14 @@ class RecordError(ValueError):
     pass
 
 
+class Faults(ValueError):
+    """Every fault that one validator found, each a field path below the value it checks and a text."""
+
+    def __init__(self, faults: list[tuple[tuple[str, ...], str]]):
+        super().__init__("; ".join(f"{'.'.join(path)}: {text}" for path, text in faults))
+        self.faults = faults
+
+
 class Strict(BaseModel):
     model_config = ConfigDict(extra="forbid")
 
@@ -30,19 +38,41 @@ class DeviceGroup(Strict):
         kit.device(value)
         return value
 
-    @model_validator(mode="after")
-    def kit_minimum(self):
-        device = kit.device(self.model)
-        finger = self.w_um / self.fingers
-        if self.l_um < device.min_l_um:
-            raise ValueError(f"l_um: {self.l_um} um is below the kit's minimum of {device.min_l_um} um")
-        if finger < device.min_w_um:
-            raise ValueError(f"w_um: a finger of {finger:g} um is below the kit's minimum of {device.min_w_um} um")
-        if not kit.finger_ok(finger):
-            raise ValueError(
-                f"fingers: a finger of {finger:g} um under {kit.SMALL_FINGER_UM} um must be a multiple of "
-                f"{kit.FINGER_GRID_NM} nm, or the PCell draws it without contacts")
-        return self
+    @model_validator(mode="wrap")
+    @classmethod
+    def kit_minimum(cls, data, handler):
+        # the minimum checks also run beside a failed field, on the fields that did not fail
+        try:
+            group, faults = handler(data), []
+        except ValidationError as error:
+            group, faults = None, _faults(error)
+        failed = {path[0] for path, _ in faults if path}
+        if group is not None:
+            values = group.model_dump()
+        elif isinstance(data, dict):
+            values = {name: value for name, value in data.items() if name not in failed}
+        else:
+            raise Faults(faults)
+        model, l_um, w_um, fingers = (values.get(name) for name in ("model", "l_um", "w_um", "fingers"))
+        if model not in kit.DEVICES:
+            if faults:
+                raise Faults(faults)
+            return group
+        device = kit.DEVICES[model]
+        if isinstance(l_um, (int, float)) and l_um < device.min_l_um:
+            faults.append((("l_um",), f"{l_um} um is below the kit's minimum of {device.min_l_um} um"))
+        if isinstance(w_um, (int, float)) and isinstance(fingers, (int, float)) and fingers >= 1:
+            finger = w_um / fingers
+            if finger < device.min_w_um:
+                faults.append((("w_um",), f"a finger of {finger:g} um is below the kit's minimum of "
+                                          f"{device.min_w_um} um"))
+            if not kit.finger_ok(finger):
+                faults.append((("fingers",),
+                               f"a finger of {finger:g} um under {kit.SMALL_FINGER_UM} um must be a multiple of "
+                               f"{kit.FINGER_GRID_NM} nm, or the PCell draws it without contacts"))
+        if faults:
+            raise Faults(faults)
+        return group
 
     @property
     def total_w_um(self) -> float:
@@ -80,32 +110,56 @@ class FolderRecord(Strict):
         kit.check(value)
         return value
 
-    @model_validator(mode="after")
-    def copier_groups(self):
+    @field_validator("groups", mode="wrap")
+    @classmethod
+    def copier_groups(cls, value, handler):
+        # The faults of the groups themselves are gathered first, so that one record
+        # reports them together with a missing or NMOS copier group.
+        try:
+            groups, faults = handler(value), []
+        except ValidationError as error:
+            groups, faults = value, _faults(error)
+        if not isinstance(groups, dict):
+            raise Faults(faults)
+
+        # a group whose model already failed is not checked again
+        failed = {path[:2] for path, _ in faults}
         for name in ("copier", "copier_cascode"):
-            if name not in self.groups:
-                raise ValueError(f"groups.{name}: missing, the copier needs it")
-            if self.groups[name].model != "sg13_lv_pmos":
-                raise ValueError(f"groups.{name}.model: the copier is PMOS, not {self.groups[name].model}")
-        return self
+            if name not in groups:
+                faults.append(((name,), "missing, the copier needs it"))
+                continue
+            group = groups[name]
+            model = group.get("model") if isinstance(group, dict) else getattr(group, "model", None)
+            if not {(name,), (name, "model")} & failed and model != "sg13_lv_pmos":
+                faults.append(((name, "model"), f"the copier is PMOS, not {model}"))
+        if faults:
+            raise Faults(faults)
+        return groups
+
+
+def _faults(error: ValidationError) -> list[tuple[tuple[str, ...], str]]:
+    found = []
+    for item in error.errors():
+        loc = tuple(str(part) for part in item["loc"])
+        cause = item.get("ctx", {}).get("error")
+        if isinstance(cause, Faults):
+            found += [(loc + path, text) for path, text in cause.faults]
+            continue
+        text = item["msg"].removeprefix("Value error, ")
+        head, colon, rest = text.partition(":")
+        if item["type"] == "missing":
+            found.append((loc, "missing field"))
+        elif loc and head == loc[-1]:
+            found.append((loc, rest.strip()))
+        elif head.replace("_", "").replace(".", "").isalnum() and colon:
+            found.append((loc + tuple(head.split(".")), rest.strip()))
+        else:
+            found.append((loc, text))
+    return found
 
 
 def _message(error: ValidationError) -> str:
-    lines = []
-    for item in error.errors():
-        loc = [str(part) for part in item["loc"]]
-        field = ".".join(loc)
-        text = item["msg"].removeprefix("Value error, ")
-        head = text.split(":")[0]
-        if item["type"] == "missing":
-            lines.append(f"{field}: missing field")
-        elif loc and head == loc[-1]:
-            lines.append(field + text[len(head):])
-        elif head.replace("_", "").replace(".", "").isalnum() and ":" in text:
-            lines.append(f"{field}.{text}" if field else text)
-        else:
-            lines.append(f"{field}: {text}")
-    return "; ".join(lines)
+    return "; ".join(f"{'.'.join(path)}: {text}" if path else text for path, text in _faults(error))
 
 
 def parse(data: dict) -> FolderRecord:
