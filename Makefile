@@ -42,3 +42,7 @@ predictions: install
 
 clean:
 	rm -rf build
+
+.PHONY: spec-table
+spec-table: install
+	$(VENV)/bin/python -m fukara.spec signoff/folder4.limits.toml doc/folder4_spec.rst

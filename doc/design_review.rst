@@ -3,10 +3,11 @@ Design review
 
 This is the project's own table of the findings of the design review of the
 folder plan (R1 to R13), of the cases of the second review (S1 to S3) and of
-the later reviews of the changed plan (R14 to R21), with the run that covers
-each. Where a cover is still to come, the last column names the step of the
-order of work in fukara architecture (section Order of work) in which it will
-land, by a short form of that step's title.
+the later reviews of the changed plan (R14 to R26), with the run that covers
+each. The folder's design, budgets and specification that the findings refer
+to are in doc/folder.rst. Where a cover is still to come, the last column
+names the step in which it will land by its short title, set in italics, as
+doc/folder.rst lists it in the section Order of work.
 
 In this release only the copier cell copier4 is built. It comes with the
 device tables of fukara chars (doc/chars.rst), its sizing record from fukara
@@ -39,9 +40,10 @@ Findings of the design review
        the feedback inverter and beside it. The comparator threshold enters the
        breakpoint budget, CC is a few fF chosen for damping, and node recovery
        enters the settling budget.
-     - Not covered yet. The comparator and steer step, with the comparator cell
-       bench of threshold and Zt at every corner and over 40 samples, then the
-       mismatch rows and faults step for rows 3 and 4.
+     - Not covered yet. Step *comparator on the schematic*, with the
+       comparator cell bench of threshold and Zt at every corner and over 40
+       samples against the prediction, then step *mismatch rows and faults*
+       for rows 3 and 4.
    * - R2
      - high
      - At ss the copier gm is about three quarters of its 27 C value, and the
@@ -57,8 +59,8 @@ Findings of the design review
        4 uA, and at ss takes 50.2, 38.5 and 36.3 ns with the copier sized for
        row 3, which confirms the finding (rows copier_settle_rise_ka0 to _ka4, pending). The settling
        estimate of predict.py is compared with it in tests/test_copier_bench.py.
-       The regulated input lands in the regulated copier input step and row 5
-       in the step and sine benches step.
+       The regulated input lands in step *regulated copier input study* and
+       row 5 in step *step and sine benches*.
    * - R3
      - high
      - With a 20 uA input at ss, out sits at 0.62 V and leaves only 0.46 V for
@@ -76,7 +78,7 @@ Findings of the design review
        vds - vdsat on the cascode and 17 mV on the copier device (rows
        copier_ix_error_out540 to copier_device_margin_out660, all met). vcp
        comes from an ideal source, so row 2 at ss with the bias cell lands in
-       the folder4 assembly step.
+       step *folder4 assembled with dc and startup benches*.
    * - R4
      - high
      - Scaler units at gm/ID 6 have a Vdsat of 0.44 V at 125 C, so a cascoded
@@ -86,9 +88,9 @@ Findings of the design review
      - Scaler units run at a gm/ID of about 10 with about 35 um2 each, which
        costs only area because their gates are static. The cascode bias sink
        is sized to work at 0.3 V.
-     - Not covered yet. The scaler4 and bias step, then the folder4 assembly
-       step for the dc bench at ss that prints vds minus vdsat of every tap, IY sink and bias
-       sink.
+     - Not covered yet. Step *scaler4 and bias*, then step *folder4
+       assembled with dc and startup benches* for the dc bench at ss that
+       prints vds minus vdsat of every tap, IY sink and bias sink.
    * - R5
      - high
      - The kit varies W by 4 nm and L by 2 nm on every instance regardless of
@@ -105,8 +107,9 @@ Findings of the design review
        cell bench gives 0.105 uA over 40 extracted samples (row
        copier_copy3_sigma, pending), and four further draws of 200 samples
        give 0.095 uA together. tests/test_copier_bench.py compares the
-       prediction with 40 schematic samples. The predicted sigma of each breakpoint against row 3 lands in
-       the mismatch rows and faults step, with other seeds scored outside CI.
+       prediction with 40 schematic samples. The predicted sigma of each
+       breakpoint against row 3 lands in step *mismatch rows and faults*,
+       with other seeds scored outside CI.
    * - R6
      - high
      - When a 50 nA sweep point lands inside the steering changeover, the fall
@@ -118,9 +121,10 @@ Findings of the design review
        monotonic test applies only outside jumps. Any rise above IF / 2, or any
        point outside the breakpoint intervals more than IF / 2 from the ideal
        map, fails.
-     - Not covered yet. The folder4 assembly step, with unit tests of the
-       reference model on synthetic sweeps, then the mismatch rows and faults
-       step for the two planted faults under signoff.
+     - Not covered yet. Step *folder4 assembled with dc and startup
+       benches*, with unit tests of the reference model on synthetic sweeps,
+       then step *mismatch rows and faults* for the two planted faults under
+       signoff.
    * - R7
      - medium
      - Cutting only the vdd-side gate of a steer cell, or one device of its
@@ -129,7 +133,7 @@ Findings of the design review
      - The patch cuts the wire from both devices of one out-side gate to out,
        so that IY never reaches out. The fault is listed as two named entries,
        lvs and spec:fold_yield.
-     - Not covered yet. The mismatch rows and faults step, with a check that
+     - Not covered yet. Step *mismatch rows and faults*, with a check that
        the patched dc sweep shows two falls.
    * - R8
      - medium
@@ -145,7 +149,7 @@ Findings of the design review
        at ss and the sigma at 14 uA together, and its predictions of the gate
        line, the stack, the systematic errors and the sigma are compared with
        ngspice in doc/copier.rst. Row 1 joins the sizing with the supply row
-       in the folder4 assembly step.
+       in step *folder4 assembled with dc and startup benches*.
    * - R9
      - medium
      - The chars command as planned wrote NMOS tables at 27 C only. The
@@ -167,9 +171,9 @@ Findings of the design review
        the supply current at ff and 1.2 V. The best trial is then run over 40
        mismatch samples, and a record that misses row 3 or 4 is refused with
        the row named.
-     - Not covered yet. The Optuna and verify step, with a short refinement
-       over a range that includes small copier areas, and a case whose best trial breaks row 3 and must
-       be refused.
+     - Not covered yet. Step *Optuna refinement and fukara verify*, with a
+       short refinement over a range that includes small copier areas, and a
+       case whose best trial breaks row 3 and must be refused.
    * - R11
      - medium
      - On a step from 20 to 0 uA without keep-alive current only the diode
@@ -181,10 +185,11 @@ Findings of the design review
      - Partly covered. The copier cell bench prints the falling settling and
        IX 8 ns after the falling edge at every corner for keep-alive currents
        of 0, 2 and 4 uA. At ss IX is still 8.71 uA after 8 ns with no
-       keep-alive, against 6.07 uA from n UT C / t (make predictions at
-       commit 282302e), and settles in 77.3 ns with
+       keep-alive, against 6.66 uA from n UT C / t with the gate line of the
+       sizing record (make predictions, doc/copier.rst, section Estimates
+       against the bench), and settles in 77.3 ns with
        2 uA (rows copier_settle_fall_ka0 to copier_ix_fall8_ka4, pending). The
-       folder's step bench lands in the step and sine benches step.
+       folder's step bench lands in step *step and sine benches*.
    * - R12
      - medium
      - Rows 3 and 4 are judged at the typical corner and row 2 leaves out the
@@ -192,8 +197,9 @@ Findings of the design review
        moves every breakpoint without failing any row.
      - The project adds stretch rows for the breakpoint errors of the dc bench
        at every corner.
-     - Not covered yet. The folder4 assembly step, with the dc bench, after
-       which these rows run in every signoff run.
+     - Not covered yet. Step *folder4 assembled with dc and startup
+       benches*, with the dc bench, after which these rows run in every
+       signoff run.
    * - R13
      - low
      - Five corners, the supply row at 1.2 V, 40 mismatch samples, the corner
@@ -201,9 +207,10 @@ Findings of the design review
        three times the count first planned.
      - The plan counts 180 simulations and requires an average below about
        35 s for each on 2 cores. Every signoff run reports its time.
-     - Not covered yet. The mismatch rows and faults step, when the full
-       signoff run of folder4 with mismatch samples and planted faults first takes place and reports its
-       time. Each closing note states the time of its signoff run.
+     - Not covered yet. Step *mismatch rows and faults*, when the full
+       signoff run of folder4 with mismatch samples and planted faults first
+       takes place and reports its time. Each closing note states the time of
+       its signoff run.
 
 Cases of the second review
 --------------------------
@@ -233,8 +240,8 @@ column, and lands in the step named there.
        the loop starts as soon as IREF lifts the gate line. A vdd ramp bench
        from 0 V is added, including ss at -40 C.
      - Not built yet. Kept open by folder4:spec:startup, a vdd ramp bench
-       from 0 V that includes ss at -40 C, in the scaler4 and bias step and the
-       folder4 assembly step.
+       from 0 V that includes ss at -40 C, in step *scaler4 and bias* and
+       step *folder4 assembled with dc and startup benches*.
    * - S2
      - high
      - At zero input taps 2 and 3 sink 8 and 12 uA, more than the 7 uA or so
@@ -246,8 +253,8 @@ column, and lands in the step named there.
        the whole input range. The recovery of the scaler gate line is part of
        the row-5 settling budget and of the cell bench of scaler4.
      - Not built yet. Kept open by folder4:spec:scaler_gate_recovery, in
-       the scaler4 and bias step, and by the comparator's node window in the
-       comparator and steer step.
+       step *scaler4 and bias*, and by the comparator's node window, in step
+       *comparator on the schematic*.
    * - S3
      - medium
      - The regulated input loop includes the high-impedance iin node, which
@@ -260,8 +267,8 @@ column, and lands in the step named there.
        phase-margin and step benches run at both ends of that range, with
        phase margin taken at 0 and 20 uA input.
      - Not built yet. Kept open by fukara:regulated_input_source_cap, in
-       the regulated copier input step. The range of 0 to 0.5 pF is stated in the pin table of
-       doc/folder.rst.
+       step *regulated copier input study*. The range of 0 to 0.5 pF is
+       stated in the pin table of doc/folder.rst.
 
 Findings of the later reviews
 -----------------------------
@@ -295,8 +302,10 @@ the part of R15 that concerns the passive copier touch what is built.
        sizing record.
      - Partly covered. fukara size folder sizes the copier from the tables at
        14 uA and tt, where it runs at gm/ID 11.9, and chooses 22.4 um by
-       1.4 um (31.4 um2) for a predicted 0.094 uA. The gate line is 1.15 pF
-       at ss in the schematic. The copier cell bench gives 0.105 uA over 40
+       1.4 um (31.4 um2) for a predicted 0.094 uA. The gate line at ss and
+       22 uA is 1243 fF in the sizing record, with the gate overlaps, and
+       1260 fF from the ac current into iin of the schematic
+       (doc/copier.rst, section Gate line by a second method). The copier cell bench gives 0.105 uA over 40
        extracted samples (row copier_copy3_sigma, pending) and 0.095 uA over
        four further draws of 200 samples. The trade with row 5 is in
        doc/copier.rst, section Rows 3 and 5.
@@ -315,8 +324,8 @@ the part of R15 that concerns the passive copier touch what is built.
        0.3 %. The common-gate input device only keeps the source capacitance
        out of the loop. The supply table carries 16 uA for the stage, and
        20 uA with 0 pF is named as the expected worst case of phase margin.
-     - Not covered yet. The regulated copier input step, with the copier
-       study of at least two candidates.
+     - Not covered yet. Step *regulated copier input study*, with the
+       copier study of at least two candidates.
        The passive copier it must beat settles IX in 38.5 ns at ss with 2 uA
        of Ika on the copier cell bench, with the copier sized for row 3.
    * - R16
@@ -330,10 +339,10 @@ the part of R15 that concerns the passive copier touch what is built.
        biased from the bias cell, never from the first inverter. A PMOS clamp
        to vss sits in its own NWell tied to its source, and the clamp drive is
        in the supply table.
-     - Not covered yet. The comparator and steer step, with the comparator
-       cell bench's node window at
-       every corner and at ss at -40 C, proven on the schematic before
-       layout (fukara:bench_comparator).
+     - Not covered yet. Step *comparator on the schematic*, with the
+       comparator cell bench's node window at every corner and at ss at
+       -40 C, proven on the schematic before layout
+       (fukara:bench_comparator).
    * - R17
      - medium
      - With a 10 uA input the ideal output is 2 uA, exactly IF / 2, so a dead
@@ -342,9 +351,9 @@ the part of R15 that concerns the passive copier touch what is built.
      - The startup bench applies 18 uA (ideal output 6 uA) and requires the
        mean output over the last 0.5 us within 0.2 uA of 6 uA, with b1 to b3
        all high.
-     - Not covered yet. The folder4 assembly step, with the startup bench and
-       tests of its figure on
-       a synthetic dead trace and a synthetic late trace, both of which must
+     - Not covered yet. Step *folder4 assembled with dc and startup
+       benches*, with the startup bench and tests of its figure on a
+       synthetic dead trace and a synthetic late trace, both of which must
        give 0 (folder4:spec:startup).
    * - R18
      - high
@@ -358,10 +367,10 @@ the part of R15 that concerns the passive copier touch what is built.
        first inverter's current, RC and the clamps are sized together with
        rows 1, 3 and 5, and if no split closes them, row 5 is the recorded
        row at risk.
-     - Not covered yet. The comparator and steer step, with the comparator
-       study's decision time at ss with the copier's edge and the real node
-       capacitance, then the step and sine benches step for row 5 on the
-       extracted folder.
+     - Not covered yet. Step *comparator on the schematic*, with the
+       comparator study's decision time at ss with the copier's edge and the
+       real node capacitance, then step *step and sine benches* for row 5 on
+       the extracted folder.
    * - R19
      - medium
      - At tt and 1.08 V with inverters of 0.15/2 um and 0.5/1 um and 200 kOhm
@@ -370,10 +379,9 @@ the part of R15 that concerns the passive copier touch what is built.
        gm RC at ss is 2.24 against 3.
      - The budget takes 5.7 mV and Zt from the first inverter's gm at tt and
        1.08 V, which puts RC near 270 kOhm (0.027 uA), traded against R18.
-     - Not covered yet. The comparator and steer step, with the comparator
-       study's threshold sigma over
-       40 samples and Zt at every corner against the prediction
-       (fukara:predict_comparator).
+     - Not covered yet. Step *comparator on the schematic*, with the
+       comparator study's threshold sigma over 40 samples and Zt at every
+       corner against the prediction (fukara:predict_comparator).
    * - R20
      - medium
      - A fault that must fail a spec row reruns that row, so three faults
@@ -383,7 +391,7 @@ the part of R15 that concerns the passive copier touch what is built.
      - The plan counts about 210 runs and sets the dc sweeps at a few seconds
        and the transients well under a minute, measured as soon as folder4
        exists.
-     - Not covered yet. The mismatch rows and faults step, with a run on
+     - Not covered yet. Step *mismatch rows and faults*, with a run on
        2 cores before the faults land.
        Each closing note states the time of its signoff run. .ci/run of
        commit 02ba80a on a clean clone, held to 2 cores, took 69 s, of which
@@ -398,6 +406,112 @@ the part of R15 that concerns the passive copier touch what is built.
        that window now and then and fails fold_ok.
      - The second gate leads to a dump node held near the voltage of out,
        so the overlap moves almost no current.
-     - Not covered yet. The comparator and steer step, with the steer cell
-       bench, and the folder4 assembly step, with a stretch row of the dc bench in 1 nA steps around each breakpoint for the
-       supply current and the rise test.
+     - Not covered yet. Step *comparator and steer drawn*, with the steer
+       cell bench, and step *folder4 assembled with dc and startup benches*,
+       with a stretch row of the dc bench in 1 nA steps around each
+       breakpoint for the supply current and the rise test.
+
+Findings of the fourth review
+-----------------------------
+
+The fourth review followed feasibility runs on the schematic, made outside the
+project with ideal bias, taps and IY sinks. They stepped the whole signal
+path: the regulated copier tuned for the copier sized from the tables, three
+comparators clamped by sense inverters, steer cells leading to a dump node,
+and the 10 kOhm load. Two further runs varied the comparators' area and
+current. A single reviewer, given the requirements and the plan and nothing
+else, then read the changed plan. The findings concern rows 1, 3 and 5 of the
+assembled folder. None of them is covered yet, and only R24 touches what is
+built, through the copier cell bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R22
+     - high
+     - Stepped from 0 to 20 uA at ss, 1.08 V and 125 C, the whole path
+       settles out in 21.1 ns from the specification's ideal source and in
+       24.2 ns once iin carries 0.5 pF, while the regulated copier on its
+       own settles IX in 14.7 ns. Copy 3 needs 9.0 ns to reach its tap,
+       comparator 3 another 9.4 ns to switch, and out a further 5.8 ns. IX
+       is slower in the system (20.5 ns), since out climbs by about 0.2 V
+       before the first decision and the comparator nodes overshoot to
+       0.87 V. A 100 um IX cascode (25.9 ns) and an ideal clamp below 0.6 V
+       (27.1 ns) both made things worse, and all levers at their best
+       reached 19.8 ns.
+     - Row 5 is the folder's principal risk. Its budget has three measured
+       parts, the copy's rise to its tap, the comparator's decision and the
+       output's tail after the last steer. A study on the project's own
+       cells measures those parts and every lever (comparator current with a
+       shorter RC, the copier's sigma line, steering size and node
+       capacitance, boost devices, the stage's margin) and fixes the point
+       before any cell is drawn.
+     - Not covered yet. Step *row 5 on the schematic*, with the study's
+       bench at ss, tt and ff, iin at 0 and at 0.5 pF, and its trade table,
+       then step *step and sine benches* for row 5 on the extracted folder.
+   * - R23
+     - high
+     - At ff, -40 C and 1.2 V with 20 uA in, the copier's branches draw
+       110 uA, the stage and bias 20 uA and three comparators well past their
+       thresholds about 17 uA, 5.6 uA apiece, near 147 uA of the 150 uA of
+       row 1. Tripling the inverters' current costs about 11 uA and quicker
+       sense inverters cost more, so either lever on its own breaks row 1.
+       The review overstated the start by reading the comparators' 23 uA at
+       other inputs as their draw at 20 uA, but what the levers cost is
+       unchanged.
+     - The supply table lists the comparators' measured current at each
+       input. Current spent for row 5 must fit the margin left or be saved
+       elsewhere (1 uA of Ika instead of 2 uA saves 5 uA), and for every
+       point of its trade the row-5 study reports the peak supply current of
+       the sweep at ff and 1.2 V.
+     - Not covered yet. Step *row 5 on the schematic*, with the supply
+       current in its trade table, then row 1 on the extracted folder in
+       step *folder4 assembled with dc and startup benches*.
+   * - R24
+     - high
+     - In every point of the whole-path runs out settled 1.4 to 4 ns after
+       IX. After the last comparator switches its 4 uA, out has to settle
+       into 0.16 uA through the 10 kOhm load, ln 25 = 3.22 time constants of
+       the load with the capacitance on out, or 0.32 ns per 10 fF. No budget
+       held that capacitance, and a copier bench with ix pinned at 0.62 V
+       gave 12.4 to 14.7 ns for IX against 17.1 to 25.5 ns in the system.
+     - The output's tail after the last steer is the third part of the
+       row-5 budget, with a budget in fF for the capacitance on out, and the
+       copier cell bench repeats its step with ix loaded by 10 kOhm to
+       vdd / 2.
+     - Not covered yet. Step *row 5 on the schematic*, with the tail
+       estimate against its bench, and step *regulated input drawn*, with
+       the copier cell bench's step into the load.
+   * - R25
+     - high
+     - Row 5 counts on the extracted folder, yet all its figures so far are
+       schematic ones, with ideal bias, taps and sinks and no wires. An
+       extra 50 fF per comparator node costs about 1.3 ns and an extra 10 fF
+       on out 0.32 ns, and the plan drew every cell before stepping any
+       extracted path.
+     - The row-5 study works with the extracted copier where one exists and
+       with a stated wiring allowance on out, on the comparator nodes and on
+       the gate line. Its target is 17 ns, keeping 3 ns for extraction, and
+       only a run on an extracted path counts as an attempt at row 5.
+     - Not covered yet. Step *row 5 on the schematic*, then the step bench
+       on the extracted folder in step *step and sine benches*.
+   * - R26
+     - medium
+     - At tt and 1.08 V over 40 samples, the regulated stage is allowed up
+       to 0.08 uA of error on each copy, which shifts all breakpoints the
+       same way. With the 25 nA quantization the mean of breakpoint 3 comes
+       to 0.105 uA, and of 200 000 simulated sets of 40 samples at a sigma
+       of 0.110 uA only 94.7 % pass row 3, against 95.8 % at a mean of
+       0.1 uA.
+     - The 0.1 uA allowed for the mean is shared out between the grid's
+       quantization, the stage's error on the copies, the copier's
+       systematic error and the comparator's offset, and the stage's own
+       spread gets a line in the sigma table.
+     - Not covered yet. Step *mismatch rows and faults*, which states the
+       split in doc/folder.rst, section Budgets.
