@@ -217,7 +217,7 @@ direction is caught. The gate line is the sum of cgg, cgsol and cgdol of the
 20 copier units, since the model's operating-point variable cgg leaves out the
 overlaps.
 ``make predictions`` runs these tests and prints every figure of this section,
-and the figures shown are from its run on the sizing record above.
+and the figures shown are from its run at commit 0f29c5f.
 
 .. list-table:: Predictions from the tables against the operating point of the schematic
    :header-rows: 1
@@ -336,7 +336,8 @@ The capacitance is the imaginary part of the source's current at 1 MHz over
 diode-connected input presents it. tests/test_gate_cap.py requires the record
 within 2 % of the first figure at tt and ss, and requires a gate line 10 %
 low, as the record was before the overlaps were counted, to fail the same
-comparison. ``make predictions`` prints the figures of the table below.
+comparison. ``make predictions`` prints the figures of the table below, which
+are from its run at commit 0f29c5f.
 
 .. list-table:: Gate line from the tables against the ac current into iin
    :header-rows: 1
@@ -831,7 +832,8 @@ The inputs are the sizing record's gate line of 1243 fF and gm/ID of 8.11 at
 slope factor n of 1.25 (gm/ID at 10 nA gives 1.23 at tt and 1.26 at ss,
 tests/cases/pmos_slope.sp). The off current of the copier at ss is 4.0 nA,
 the first point of the step without keep-alive on the schematic.
-``make predictions`` prints the estimates. The bench figures are those of the
+``make predictions`` prints the estimates, and those below are from its run at
+commit 0f29c5f. The bench figures are those of the
 signoff run of commit 282302e in the section Results.
 
 .. list-table:: Estimates against the bench at ss

@@ -42,10 +42,7 @@ class DeviceGroup(Strict):
     @classmethod
     def kit_minimum(cls, data, handler):
         # the minimum checks also run beside a failed field, on the fields that did not fail
-        try:
-            group, faults = handler(data), []
-        except ValidationError as error:
-            group, faults = None, _faults(error)
+        group, faults = _validated(handler, data)
         failed = {path[0] for path, _ in faults if path}
         if group is not None:
             values = group.model_dump()
@@ -115,10 +112,8 @@ class FolderRecord(Strict):
     def copier_groups(cls, value, handler):
         # The faults of the groups themselves are gathered first, so that one record
         # reports them together with a missing or NMOS copier group.
-        try:
-            groups, faults = handler(value), []
-        except ValidationError as error:
-            groups, faults = value, _faults(error)
+        groups, faults = _validated(handler, value)
+        groups = value if groups is None else groups
         if not isinstance(groups, dict):
             raise Faults(faults)
 
@@ -135,6 +130,14 @@ class FolderRecord(Strict):
         if faults:
             raise Faults(faults)
         return groups
+
+
+def _validated(handler, value):
+    """The value that pydantic's own checks make of value, or None, with the faults they found."""
+    try:
+        return handler(value), []
+    except ValidationError as error:
+        return None, _faults(error)
 
 
 def _faults(error: ValidationError) -> list[tuple[tuple[str, ...], str]]:
