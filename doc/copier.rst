@@ -510,7 +510,9 @@ Results
 -------
 
 The tables below are from the signoff run of commit 282302e, on the extracted
-copier4 with the copier of 22.4 um by 1.4 um of the sizing record. The three
+copier4 with the copier of 22.4 um by 1.4 um of the sizing record. The
+signoff run of commit 77059ea, after the tables gained the gate overlaps, gave
+the same figures, because the sizes and the drawing did not change. The three
 comparator copies agree with each other within 1 fA at every point, so they
 share one line.
 
