@@ -253,3 +253,20 @@ def test_section_runs_its_locked_corner(section, name):
 def test_section_without_locked_corner_is_refused(section):
     with pytest.raises(chars.CharsError, match=section):
         chars.corner_of(section)
+
+
+@pytest.mark.parametrize("length", [1.0, 1.4])
+def test_current_span_is_what_at_current_accepts(tables, length):
+    table = tables["sg13_lv_pmos.mos_ss.txt"]
+    least, most = table.current_span(length, 0.3)
+    assert 0 < least < most
+    for inside in (least * (1 + 1e-6), most * (1 - 1e-6)):
+        table.at_current(length, 0.3, inside)
+    for outside in (least * 0.99, most * 1.01):
+        with pytest.raises(chars.CharsError, match="^id_per_w:"):
+            table.at_current(length, 0.3, outside)
+
+
+def test_current_span_outside_the_lengths_is_refused(tables):
+    with pytest.raises(chars.CharsError, match="^l_um:"):
+        tables["sg13_lv_pmos.mos_ss.txt"].current_span(3.0, 0.3)

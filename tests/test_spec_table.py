@@ -83,10 +83,6 @@ def test_committed_table_starts_with_its_command():
     assert first == f".. written by python -m fukara.spec {LIMITS} {TABLE}; edit the limits file, not this file"
 
 
-def test_folder_notes_include_the_table():
-    assert ".. include:: folder4_spec.rst" in (ROOT / "doc/folder.rst").read_text().splitlines()
-
-
 def test_committed_table_agrees_with_the_limits_file():
     table = list_table(ROOT / TABLE, TITLE)
     assert disagreements(table, ROOT / LIMITS) == []

@@ -279,10 +279,26 @@ class Table:
             raise CharsError(f"id_per_w: must be positive, not {id_per_w_ua_um:g} uA/um")
         return self._between(l_um, lambda length: self._solve(length, vds_v, id_per_w_ua_um * l_um / length))
 
+    def _ends(self, length: float, vds: float) -> tuple[float, float]:
+        """ID/W at the lowest and the highest gate voltage of the table, at a tabulated length."""
+        return tuple(self._at_length(length, vds, vgs).id_per_w_ua_um for vgs in (self.vgs[0], self.vgs[-1]))
+
+    def current_span(self, l_um: float, vds_v: float) -> tuple[float, float]:
+        """The least and the most ID/W in uA/um that at_current can look up at this length and VDS."""
+        self._range("vds_v", vds_v, self.vds, "V")
+        self._range("l_um", l_um, self.lengths, "um")
+        k = bisect.bisect_left(self.lengths, l_um - 1e-9)
+        exact = abs(self.lengths[k] - l_um) < 1e-9
+        least, most = 0.0, math.inf
+        # between two lengths both neighbours are solved at the current per square, so both bound it
+        for length in self.lengths[k:k + 1] if exact else self.lengths[k - 1:k + 1]:
+            lowest, highest = self._ends(length, vds_v)
+            least, most = max(least, lowest * length / l_um), min(most, highest * length / l_um)
+        return least, most
+
     def _solve(self, length: float, vds: float, target: float) -> Point:
         low, high = self.vgs[0], self.vgs[-1]
-        lowest = self._at_length(length, vds, low).id_per_w_ua_um
-        highest = self._at_length(length, vds, high).id_per_w_ua_um
+        lowest, highest = self._ends(length, vds)
         # exp of log misses the table's own end currents by a rounding step
         if not lowest * (1 - 1e-9) <= target <= highest * (1 + 1e-9):
             raise CharsError(f"id_per_w: {target:.4g} uA/um lies outside the range {lowest:.4g} to {highest:.4g} "

@@ -1,4 +1,3 @@
-import bisect
 import json
 import math
 from dataclasses import dataclass
@@ -112,25 +111,11 @@ def cascode_group(finger_um: float, l_um: float) -> DeviceGroup:
 
 
 def _current_span(table: chars.Table, groups: list[DeviceGroup]) -> tuple[float, float]:
-    """The least and the most current in uA that every group can look up in the table at SATURATION_VDS_V.
-
-    A length between two of the table's own is solved at both neighbours with the density scaled by
-    length, as chars.Table.at_current does, so both neighbours bound it."""
-    ends = {}
-    for length in table.lengths:
-        ends[length] = [table.at_vgs(length, SATURATION_VDS_V, vgs).id_per_w_ua_um
-                        for vgs in (table.vgs[0], table.vgs[-1])]
+    """The least and the most current in uA that every group can look up in the table at SATURATION_VDS_V."""
     least, most = 0.0, math.inf
     for group in groups:
-        if not table.lengths[0] - 1e-9 <= group.l_um <= table.lengths[-1] + 1e-9:
-            raise SizeError(f"{table.path}: its lengths {table.lengths[0]:g} to {table.lengths[-1]:g} um do not "
-                            f"reach L {group.l_um:g} um of the search")
-        k = bisect.bisect_left(table.lengths, group.l_um - 1e-9)
-        exact = abs(table.lengths[k] - group.l_um) < 1e-9
-        for length in table.lengths[k:k + 1] if exact else table.lengths[k - 1:k + 1]:
-            scale = group.total_w_um * length / group.l_um
-            least = max(least, ends[length][0] * scale)
-            most = min(most, ends[length][1] * scale)
+        low, high = table.current_span(group.l_um, SATURATION_VDS_V)
+        least, most = max(least, low * group.total_w_um), min(most, high * group.total_w_um)
     return least, most
 
 
