@@ -4,7 +4,7 @@ FUKARA := $(VENV)/bin/fukara
 RECORD := designs/folder4/sized.json
 RING_CELLS := copier4
 
-.PHONY: all install tables sized views netlists rings signoff test predictions clean
+.PHONY: all install tables sized views netlists rings signoff test predictions study-copier clean
 
 all: signoff
 
@@ -39,6 +39,9 @@ test: install
 
 predictions: install
 	$(VENV)/bin/pytest -q -rP tests/test_predictions.py::test_quoted_predictions tests/test_copier_bench.py::test_quoted_estimates tests/test_gate_cap.py
+
+study-copier: install
+	$(VENV)/bin/python studies/copier_study.py --jobs 2
 
 clean:
 	rm -rf build

@@ -1,3 +1,4 @@
+import cmath
 import math
 
 import pytest
@@ -194,3 +195,185 @@ def test_least_margin_refusals():
         measure.least_margin_mv(devices, table, "vcp", {"ix", "dix"})
     with pytest.raises(measure.MeasureError, match="no device with gate vcp between dcp1 and icp1"):
         measure.least_margin_mv(devices, table, "vcp", {"icp1", "dcp1"})
+
+
+def test_ac_is_read(tmp_path):
+    (tmp_path / "a.txt").write_text(" 1.00000000e+05 -2.65656948e-01 -1.42669519e+02 \n"
+                                    " 2.00000000e+05  1.50000000e+00  0.00000000e+00 \n")
+    trace = measure.read_ac(tmp_path / "a.txt", 1)
+    assert trace.freq == [1e5, 2e5]
+    assert trace.columns == [[complex(-0.265656948, -142.669519), complex(1.5, 0)]]
+
+
+def test_ac_of_two_vectors(tmp_path):
+    path = write(tmp_path / "a.txt", [(1e3, 1, 2, 1e3, 3, 4), (1e4, 5, 6, 1e4, 7, 8)])
+    trace = measure.read_ac(path, 2)
+    assert trace.freq == [1e3, 1e4]
+    assert trace.columns == [[1 + 2j, 5 + 6j], [3 + 4j, 7 + 8j]]
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([(1e3, 1, 2), (1e4, 3)], "a.txt:2: 2 fields where 3 were expected"),
+    ([(1e3, 1, 2), (1e4, float("inf"), 4)], "a.txt:2: a value is not finite"),
+    ([(1e3, 1, 2, 1e3, 3, 4), (1e4, 5, 6, 2e4, 7, 8)], "a.txt:2: the frequency columns differ"),
+    ([(1e3, 1, 2), (1e3, 3, 4)], "a.txt:2: the frequency does not increase"),
+    ([(1e3, 1, 2)], "a.txt: fewer than two points"),
+    ([(0, 1, 2), (1e3, 3, 4)], "a.txt:1: the frequency 0 is not positive"),
+])
+def test_ac_garbled(tmp_path, rows, message):
+    vectors = len(rows[0]) // 3
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_ac(write(tmp_path / "a.txt", rows), vectors)
+
+
+def test_ac_not_a_number_or_missing(tmp_path):
+    (tmp_path / "a.txt").write_text("1e3 1 2\n1e4 3 4j\n")
+    with pytest.raises(measure.MeasureError, match="a.txt:2: a field is not a number"):
+        measure.read_ac(tmp_path / "a.txt", 1)
+    with pytest.raises(measure.MeasureError, match="no such file"):
+        measure.read_ac(tmp_path / "b.txt", 1)
+
+
+def log_grid(low, high, density=40):
+    count = round(density * math.log10(high / low))
+    return [low * (high / low) ** (k / count) for k in range(count + 1)]
+
+
+def integrator_with_pole(unity, pole, freq):
+    return [unity / (1j * w) / (1 + 1j * w / pole) for w in (2 * math.pi * f for f in freq)]
+
+
+def crossover_and_margin(unity, pole):
+    crossover = pole * math.sqrt((math.sqrt(1 + 4 * (unity / pole) ** 2) - 1) / 2)
+    return crossover / (2 * math.pi), 90 - math.degrees(math.atan(crossover / pole))
+
+
+def test_margin_of_an_integrator_with_one_pole():
+    pole = 2 * math.pi * 2e6
+    freq = log_grid(1e3, 1e9)
+    slow = crossover_and_margin(pole / 2, pole)
+    fast = crossover_and_margin(pole, pole)
+    assert fast[1] == pytest.approx(51.83, abs=0.01)
+    assert fast[0] > 1.5 * slow[0] and slow[1] - fast[1] > 10
+
+    # a factor of 2 in the unity gain frequency moves both results well past the tolerances
+    for unity, (crossover, margin) in [(pole / 2, slow), (pole, fast)]:
+        found = measure.loop_margin(freq, integrator_with_pole(unity, pole, freq))
+        assert found[0] == pytest.approx(crossover, rel=5e-3)
+        assert found[1] == pytest.approx(margin, abs=0.3)
+
+
+def test_margin_past_half_a_turn_of_delay():
+    unity, delay = 2 * math.pi * 1e6, 2 / 3 / 1e6
+    freq = log_grid(1e3, 1e8)
+    loop = [unity / (2j * math.pi * f) * cmath.exp(-2j * math.pi * f * delay) for f in freq]
+    crossover, margin = measure.loop_margin(freq, loop)
+    assert crossover == pytest.approx(1e6, rel=5e-3)
+    assert margin == pytest.approx(-150, abs=0.3)
+
+
+@pytest.mark.parametrize("phases, expected", [
+    ([-90, -90, -140, -160], (math.sqrt(1e11), 30.0)),
+    ([-140, -160, -90, -90], (math.sqrt(1e7), 30.0)),
+])
+def test_margin_of_two_crossings_takes_the_least(phases, expected):
+    freq, magnitudes = [1e3, 1e4, 1e5, 1e6], [2, 0.5, 2, 0.5]
+    loop = [m * cmath.exp(1j * math.radians(phase)) for m, phase in zip(magnitudes, phases)]
+    assert measure.loop_margin(freq, loop) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("freq, loop, message", [
+    ([1e3, 1e4], [0.5, 0.1], "at the lowest frequency, 1000 Hz, is below 1"),
+    ([1e3, 1e4], [10, 1], "does not fall through 1 up to 10000 Hz"),
+    ([1e3, 1e4], [10], "2 frequencies for 1 values"),
+    ([1e3], [10], "fewer than two points"),
+    ([1e3, 1e4], [10, complex(float("nan"), 0)], "not finite"),
+    ([1e3, float("nan")], [10, 0.1], "not finite"),
+    ([1e4, 1e3], [10, 0.1], "does not increase"),
+    ([0, 1e3], [10, 0.1], "not positive"),
+    ([1e3, 1e4], [10, 0], "zero at 10000 Hz"),
+])
+def test_margin_refusals(freq, loop, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.loop_margin(freq, loop)
+
+
+def overshoot_of(damping):
+    return math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+
+
+@pytest.mark.parametrize("damping, overshoot, margin", [(0.5, 0.163, 51.8), (0.6, 0.095, 59.2)])
+def test_margin_from_overshoot_by_hand(damping, overshoot, margin):
+    assert overshoot_of(damping) == pytest.approx(overshoot, abs=1e-3)
+    assert measure.margin_from_overshoot(overshoot_of(damping)) == pytest.approx(margin, abs=0.05)
+
+
+def test_margin_from_overshoot_of_a_simulated_loop():
+    unity, pole, dt = 0.8, 1.0, 0.01
+
+    # closed loop y'' + pole y' + unity pole y = unity pole, by rk4
+    def slope(state):
+        y, rate = state
+        return rate, unity * pole * (1 - y) - pole * rate
+
+    time, values, state = [0.0], [0.0], (0.0, 0.0)
+    for k in range(6000):
+        k1 = slope(state)
+        k2 = slope([s + dt / 2 * d for s, d in zip(state, k1)])
+        k3 = slope([s + dt / 2 * d for s, d in zip(state, k2)])
+        k4 = slope([s + dt * d for s, d in zip(state, k3)])
+        state = [s + dt / 6 * (a + 2 * b + 2 * c + d) for s, a, b, c, d in zip(state, k1, k2, k3, k4)]
+        time.append((k + 1) * dt)
+        values.append(state[0])
+    simulated = measure.overshoot(time, values, 0.0, time[-1], 5.0)
+
+    freq = log_grid(1e-4, 1e2)
+    _, margin = measure.loop_margin(freq, integrator_with_pole(unity, pole, freq))
+    assert measure.margin_from_overshoot(simulated) == pytest.approx(margin, abs=1.0)
+    assert margin == pytest.approx(crossover_and_margin(unity, pole)[1], abs=0.3)
+
+
+@pytest.mark.parametrize("overshoot", [0.0, 1.0])
+def test_margin_from_overshoot_refusals(overshoot):
+    with pytest.raises(measure.MeasureError, match="overshoot: must lie strictly between 0 and 1"):
+        measure.margin_from_overshoot(overshoot)
+
+
+def second_order(damping, natural=5e8, step=20.0, points=4001):
+    time = [END * i / (points - 1) for i in range(points)]
+    damped = natural * math.sqrt(1 - damping ** 2)
+    values = [0.0 if t < EDGE else step * (1 - math.exp(-damping * natural * (t - EDGE))
+                                            * math.sin(damped * (t - EDGE) + math.acos(damping))
+                                            / math.sqrt(1 - damping ** 2)) for t in time]
+    return time, values
+
+
+@pytest.mark.parametrize("damping", [0.3, 0.5, 0.7])
+def test_overshoot_of_a_second_order_step(damping):
+    time, values = second_order(damping)
+    expected = overshoot_of(damping)
+    assert measure.overshoot(time, values, EDGE, END, 20e-9) == pytest.approx(expected, rel=1e-2)
+    falling = [20.0 - value for value in values]
+    assert measure.overshoot(time, falling, EDGE, END, 20e-9) == pytest.approx(expected, rel=1e-2)
+
+
+def test_overshoot_of_a_first_order_step_is_zero():
+    time, values = exponential()
+    assert measure.overshoot(time, values, EDGE, END, 20e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_overshoot_refusals():
+    time, values = exponential()
+    with pytest.raises(measure.MeasureError, match="step, 0, is too small"):
+        measure.overshoot(time, [0.0] * len(time), EDGE, END, 20e-9)
+    # a flat trace at a level of 20 whose mean differs from it by rounding only
+    with pytest.raises(measure.MeasureError, match="is too small"):
+        measure.overshoot(time, [20.0] * len(time), EDGE, END, 20e-9)
+    with pytest.raises(measure.MeasureError, match="does not lie inside"):
+        measure.overshoot(time, values, EDGE, END + 1e-9, 20e-9)
+    with pytest.raises(measure.MeasureError, match="window: 3e-07 is longer than the step"):
+        measure.overshoot(time, values, EDGE, END, 300e-9)
+    with pytest.raises(measure.MeasureError, match="window: must be positive"):
+        measure.overshoot(time, values, EDGE, END, 0.0)
+    with pytest.raises(measure.MeasureError, match="4001 times for 4000 values"):
+        measure.overshoot(time, values[1:], EDGE, END, 20e-9)

@@ -173,3 +173,66 @@ def test_mismatch_refusals():
         predict.worst_pair_sigma_pct((group(6.25, 1.0, 2, 4), 14.0), [])
     with pytest.raises(predict.PredictError, match="gm_id"):
         predict.device_sigma_pct(group(6.25, 1.0, 2, 4), 0.0)
+
+
+def fast_node(cap_ff=30.0, current_ua=3.0):
+    return predict.LoopNode("fast node", current_ua, 8.0, cap_ff)
+
+
+def regulated_loop(nodes=(), gate_cap_ff=1243.0, current_ua=22.0, gain_k=2.0):
+    return predict.RegulatedLoop(current_ua, 8.1, gate_cap_ff, gain_k, tuple(nodes))
+
+
+def test_regulated_loop_by_hand():
+    # gm 178.2 uS, integrator 2 x 178.2 uS / 1243 fF, node pole 24 uS / 30 fF, all in Mrad/s
+    integrator = 2 * 178.2e-6 / 1243e-15 / 1e6
+    pole = 24e-6 / 30e-15 / 1e6
+    crossover = math.sqrt(pole ** 2 / 2 * (math.sqrt(1 + 4 * integrator ** 2 / pole ** 2) - 1))
+    margin = 90 - math.degrees(math.atan(crossover / pole))
+    assert crossover == pytest.approx(271.5, abs=0.1)
+    assert margin == pytest.approx(71.25, abs=0.01)
+
+    loop = regulated_loop([fast_node()])
+    assert loop.nodes[0].pole_mrad_s == pytest.approx(pole, rel=1e-9)
+    assert loop.integrator_mrad_s == pytest.approx(integrator, rel=1e-9)
+    assert loop.crossover_mrad_s() == pytest.approx(crossover, rel=1e-3)
+    assert loop.crossover_mhz() == pytest.approx(crossover / (2 * math.pi), rel=1e-3)
+    assert loop.phase_margin_deg() == pytest.approx(margin, abs=0.1)
+    # half the integrator would cross near 141 Mrad/s
+    assert loop.crossover_mrad_s() > 1.5 * 141.2
+
+
+def test_regulated_loop_without_nodes():
+    loop = regulated_loop()
+    assert loop.crossover_mrad_s() == loop.integrator_mrad_s
+    assert loop.crossover_mrad_s() == pytest.approx(2 * 8.1 * 22e-6 / 1243e-15 / 1e6, rel=1e-12)
+    assert loop.phase_margin_deg() == 90
+
+
+def test_regulated_loop_node_order():
+    first, second = fast_node(), predict.LoopNode("diode node", 22.0, 10.0, 400.0)
+    forward, backward = regulated_loop([first, second]), regulated_loop([second, first])
+    assert forward.crossover_mrad_s() == pytest.approx(backward.crossover_mrad_s(), rel=1e-12)
+    assert forward.phase_margin_deg() == pytest.approx(backward.phase_margin_deg(), abs=1e-9)
+    assert forward.phase_margin_deg() < regulated_loop([first]).phase_margin_deg()
+
+
+@pytest.mark.parametrize("build, field", [
+    (lambda: regulated_loop(gate_cap_ff=0.0), "gate_cap_ff"),
+    (lambda: regulated_loop(gate_cap_ff=-1243.0), "gate_cap_ff"),
+    (lambda: regulated_loop(current_ua=0.0), "current_ua"),
+    (lambda: regulated_loop(gain_k=0.0), "gain_k"),
+    (lambda: fast_node(cap_ff=0.0), "fast node: cap_ff"),
+    (lambda: fast_node(cap_ff=-3.0), "fast node: cap_ff"),
+    (lambda: fast_node(current_ua=0.0), "fast node: current_ua"),
+])
+def test_regulated_loop_refused(build, field):
+    with pytest.raises(predict.PredictError, match=field):
+        build()
+
+
+def test_regulated_loop_refuses_a_pole_below_the_bracket():
+    # a pole at 1e-12 Mrad/s leaves |L| near 0.01 at a millionth of the integrator frequency
+    slow = predict.LoopNode("slow node", 1e-6, 1.0, 1e9)
+    with pytest.raises(predict.PredictError, match="nodes"):
+        regulated_loop([slow]).crossover_mrad_s()

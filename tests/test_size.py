@@ -46,7 +46,17 @@ def test_rerun_gives_the_committed_groups(rerun, committed):
 def test_record_names_its_command_and_tables(committed):
     assert committed.made.command == "fukara size folder --folds 4 --fold-current 4u --vdd 1.2"
     assert committed.made.tables == {name: chars.digest(TABLES / name)
-                                     for name in ("sg13_lv_pmos.mos_ss.txt", "sg13_lv_pmos.mos_tt.txt")}
+                                     for name in ("sg13_lv_pmos.mos_ss.txt", "sg13_lv_pmos.mos_tt.txt",
+                                                  "sg13_lv_nmos.mos_ss.txt")}
+
+
+def test_missing_nmos_table_is_refused(tmp_path):
+    tables = tmp_path / "tables"
+    tables.mkdir()
+    for path in TABLES.glob("sg13_lv_pmos.*.txt"):
+        (tables / path.name).write_text(path.read_text())
+    with pytest.raises(size.SizeError, match="sg13_lv_nmos at mos_ss, which the regulated input needs"):
+        size.folder(size.Request(4, 4.0, 1.2, 2.0), tables, "test")
 
 
 def test_only_nmos_tables_are_refused(tmp_path):

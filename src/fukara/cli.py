@@ -112,11 +112,15 @@ def size_folder(folds: int, fold_current: str, vdd: float, keep_alive: str, tabl
     write_atomic(out_path, size.render(sized))
     table = Table(Column("group", no_wrap=True), "unit W / L (um)", "fingers", "units", "device W / L (um)",
                   "device gate area (um2)")
-    for name, group in sized.groups.items():
+    stage = sized.stage.groups if sized.stage is not None else {}
+    for name, group in [*sized.groups.items(), *((f"stage {name}", group) for name, group in stage.items())]:
         table.add_row(name, f"{group.w_um:g} / {group.l_um:g}", str(group.fingers), str(group.units),
                       f"{group.total_w_um:g} / {group.l_um:g}", f"{group.area_um2:g}")
     console = Console(highlight=False, emoji=False)
     console.print(table)
+    if sized.stage is not None:
+        console.print(f"regulated input: {sized.stage.topology}, bias {sized.stage.bias_ua:g} uA, "
+                      f"gain k = {sized.stage.gain_k:g}")
     for name, value in sized.predicted.items():
         console.print(f"{name} = {value:g} {unit_of(name)}")
     console.print(f"cells: {netlist.copier_cell(sized)}, written by fukara build folder {out_path}")
@@ -138,17 +142,24 @@ def build_folder(record_path: Path, cells_dir: Path, build_dir: Path | None):
     """Build the cells of the folder from RECORD."""
     try:
         record = load(record_path)
-        text = netlist.copier(record, record_path.as_posix())
+        source = record_path.as_posix()
+        texts = {netlist.copier_cell(record): netlist.copier(record, source)}
+        # the regulated input is not drawn yet, so its cells exist as netlists for the copier study only
+        if record.stage is not None:
+            texts[netlist.core_cell(record)] = netlist.copier_core(record, source)
+            texts[netlist.stage_cell(record)] = netlist.stage(record, source)
         drawing = layout.copier(record)
     except (RecordError, kit.KitError, layout.LayoutError) as error:
         _fail(str(error))
     cell = netlist.copier_cell(record)
     build_dir = build_dir or Path(f"build/folder{record.folds}")
-    netlist_path, layout_path = cells_dir / f"{cell}.spice", build_dir / f"{cell}.gds"
-    write_atomic(netlist_path, text)
+    layout_path = build_dir / f"{cell}.gds"
+    for name, text in texts.items():
+        write_atomic(cells_dir / f"{name}.spice", text)
     layout.write_gds(drawing, layout_path)
     table = Table("cell", "netlist", "layout")
-    table.add_row(cell, str(netlist_path), str(layout_path))
+    for name in texts:
+        table.add_row(name, str(cells_dir / f"{name}.spice"), str(layout_path) if name == cell else "not drawn yet")
     Console(highlight=False, emoji=False).print(table)
 
 

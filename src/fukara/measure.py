@@ -1,3 +1,4 @@
+import cmath
 import math
 import re
 from dataclasses import dataclass
@@ -20,6 +21,12 @@ class Trace:
 
 
 @dataclass(frozen=True)
+class AcTrace:
+    freq: list[float]
+    columns: list[list[complex]]
+
+
+@dataclass(frozen=True)
 class Mos:
     name: str
     drain: str
@@ -29,26 +36,33 @@ class Mos:
     model: str
 
 
-def read_wrdata(path: str | Path, vectors: int) -> Trace:
-    """Reads a file of ngspice's wrdata with a scale and a value column for each vector."""
-    path = Path(path)
+def _read_rows(path: Path, width: int) -> list[tuple[int, list[float]]]:
     try:
         text = path.read_text()
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
-    time, columns = [], [[] for _ in range(vectors)]
+    rows = []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
-        if len(fields) != 2 * vectors:
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields where {2 * vectors} were expected")
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields where {width} were expected")
         try:
             values = [float(field) for field in fields]
         except ValueError:
             raise MeasureError(f"{path}:{number}: a field is not a number") from None
         if not all(math.isfinite(value) for value in values):
             raise MeasureError(f"{path}:{number}: a value is not finite")
+        rows.append((number, values))
+    return rows
+
+
+def read_wrdata(path: str | Path, vectors: int) -> Trace:
+    """Reads a file of ngspice's wrdata with a scale and a value column for each vector."""
+    path = Path(path)
+    time, columns = [], [[] for _ in range(vectors)]
+    for number, values in _read_rows(path, 2 * vectors):
         scale = values[0::2]
         if any(value != scale[0] for value in scale):
             raise MeasureError(f"{path}:{number}: the scale columns differ")
@@ -60,6 +74,80 @@ def read_wrdata(path: str | Path, vectors: int) -> Trace:
     if len(time) < 2:
         raise MeasureError(f"{path}: fewer than two points")
     return Trace(time, columns)
+
+
+def read_ac(path: str | Path, vectors: int) -> AcTrace:
+    """Reads a file of ngspice's wrdata after an ac analysis, with frequency, real and imaginary part for
+    each vector."""
+    path = Path(path)
+    freq, columns = [], [[] for _ in range(vectors)]
+    for number, values in _read_rows(path, 3 * vectors):
+        scale = values[0::3]
+        if any(value != scale[0] for value in scale):
+            raise MeasureError(f"{path}:{number}: the frequency columns differ")
+        if scale[0] <= 0:
+            raise MeasureError(f"{path}:{number}: the frequency {scale[0]:g} is not positive")
+        if freq and scale[0] <= freq[-1]:
+            raise MeasureError(f"{path}:{number}: the frequency does not increase")
+        freq.append(scale[0])
+        for column, real, imaginary in zip(columns, values[1::3], values[2::3]):
+            column.append(complex(real, imaginary))
+    if len(freq) < 2:
+        raise MeasureError(f"{path}: fewer than two points")
+    return AcTrace(freq, columns)
+
+
+def loop_margin(freq: list[float], loop: list[complex]) -> tuple[float, float]:
+    """Crossover frequency in Hz and phase margin in degrees of the loop gain.
+
+    The loop gain is the return ratio, signed so that it is large and positive at low frequency. Where its
+    magnitude falls through 1 more than once, the crossing with the least margin is given. The phase is
+    unwrapped from one point to the next, so it must move by less than half a turn between them."""
+    if len(freq) != len(loop):
+        raise MeasureError(f"{len(freq)} frequencies for {len(loop)} values of the loop gain")
+    if len(freq) < 2:
+        raise MeasureError("fewer than two points")
+    if not all(math.isfinite(f) for f in freq) or not all(cmath.isfinite(value) for value in loop):
+        raise MeasureError("a value is not finite")
+    if freq[0] <= 0:
+        raise MeasureError(f"the frequency {freq[0]:g} is not positive")
+    for f0, f1 in zip(freq, freq[1:]):
+        if f1 <= f0:
+            raise MeasureError(f"the frequency does not increase after {f0:g} Hz")
+    for f, value in zip(freq, loop):
+        if value == 0:
+            raise MeasureError(f"the loop gain is zero at {f:g} Hz")
+    magnitude = [abs(value) for value in loop]
+    if magnitude[0] < 1:
+        raise MeasureError(f"the loop gain at the lowest frequency, {freq[0]:g} Hz, is below 1")
+
+    # unwrapped phase
+    phase = [cmath.phase(loop[0])]
+    for previous, value in zip(loop, loop[1:]):
+        phase.append(phase[-1] + cmath.phase(value / previous))
+
+    # unity crossings
+    crossings = []
+    for i in range(len(freq) - 1):
+        if magnitude[i] >= 1 > magnitude[i + 1]:
+            share = math.log(magnitude[i]) / (math.log(magnitude[i]) - math.log(magnitude[i + 1]))
+            at = freq[i] * (freq[i + 1] / freq[i]) ** share
+            margin = 180 + math.degrees(phase[i] + share * (phase[i + 1] - phase[i]))
+            crossings.append((at, margin))
+    if not crossings:
+        raise MeasureError(f"the loop gain does not fall through 1 up to {freq[-1]:g} Hz")
+    return min(crossings, key=lambda pair: pair[1])
+
+
+def margin_from_overshoot(overshoot: float) -> float:
+    """Phase margin in degrees of an integrator with one more pole whose closed loop overshoots a step by
+    `overshoot`, a fraction of the step."""
+    if not 0 < overshoot < 1:
+        raise MeasureError(f"overshoot: must lie strictly between 0 and 1, not {overshoot:g}")
+    exponent = math.log(overshoot)
+    damping = -exponent / math.sqrt(math.pi ** 2 + exponent ** 2)
+    crossover = math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)
+    return math.degrees(math.atan(2 * damping / crossover))
 
 
 def crossing(time: list[float], values: list[float], level: float, after: float, rising: bool) -> float:
@@ -119,6 +207,29 @@ def settling_time(time: list[float], values: list[float], start: float, end: flo
             edge = final + band if v0 > final else final - band
             return t0 + (t1 - t0) * (v0 - edge) / (v0 - v1) - start
     return 0.0
+
+
+def overshoot(time: list[float], values: list[float], start: float, end: float, window: float) -> float:
+    """Largest excursion beyond the final value in the sense of the step, as a fraction of the step.
+
+    The step runs from the value at `start` to the mean over the last `window` before `end`. A response
+    that never passes its final value gives 0."""
+    if len(time) != len(values):
+        raise MeasureError(f"{len(time)} times for {len(values)} values")
+    if len(time) < 2:
+        raise MeasureError("fewer than two points")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"the step {start:g} to {end:g} does not lie inside the trace")
+    if window > end - start:
+        raise MeasureError(f"window: {window:g} is longer than the step, {start:g} to {end:g}")
+    final = final_value(time, values, end, window)
+    begin = value_at(time, values, start)
+    step = final - begin
+    # the mean of a flat trace differs from its level by rounding, so the least step scales with the level
+    if abs(step) <= 1e-9 * max(abs(final), abs(begin)) or abs(step) < 1e-30:
+        raise MeasureError(f"the step, {step:g}, is too small to measure")
+    peak = max((value - final) / step for _, value in _span(time, values, start, end))
+    return max(peak, 0.0)
 
 
 def show_sections(log: str, marker: str) -> dict[str, dict[str, dict[str, float]]]:

@@ -16,6 +16,7 @@ BOLTZMANN_V_PER_K = 8.617333262e-5
 # weak-inversion slope factor of sg13_lv_pmos, from gm/ID at 10 nA in ngspice (1.23 at tt, 1.26 at ss)
 PMOS_SLOPE_FACTOR = 1.25
 INTEGRATION_STEPS = 400
+BISECTION_STEPS = 100
 
 
 def thermal_voltage_v(temp_c: float) -> float:
@@ -187,3 +188,74 @@ def copy_error_ua(branch: CopierBranch) -> float:
 def gate_line_ff(folds: int, copier: DeviceGroup, point: Point) -> float:
     """Cgg of the N + 1 copier devices at the operating point `point` of one of them."""
     return (folds + 1) * copier.total_w_um * point.cgg_per_w_ff_um
+
+
+@dataclass(frozen=True)
+class LoopNode:
+    """One fast node inside the regulation loop, whose pole is its conductance over its capacitance."""
+    name: str
+    current_ua: float
+    gm_id: float
+    cap_ff: float
+
+    def __post_init__(self):
+        for field in ("current_ua", "gm_id", "cap_ff"):
+            value = getattr(self, field)
+            if not value > 0:
+                raise PredictError(f"{self.name}: {field} must be positive, not {value:g}")
+
+    @property
+    def pole_mrad_s(self) -> float:
+        return self.gm_id * self.current_ua / self.cap_ff * 1e3
+
+
+@dataclass(frozen=True)
+class RegulatedLoop:
+    """The loop of a regulated copier input broken at the gate line, to first order.
+
+    The error current at the fast input node is mirrored with gain k onto the gate line, which
+    integrates it, so L(jw) = k gm / (jw CG) times one pole for every node in `nodes`."""
+    current_ua: float
+    gm_id: float
+    gate_cap_ff: float
+    gain_k: float
+    nodes: tuple[LoopNode, ...]
+
+    def __post_init__(self):
+        for name in ("current_ua", "gm_id", "gate_cap_ff", "gain_k"):
+            _positive(name, getattr(self, name))
+
+    @property
+    def integrator_mrad_s(self) -> float:
+        """k gm / CG, the crossover if the loop had no other pole."""
+        return self.gain_k * self.gm_id * self.current_ua / self.gate_cap_ff * 1e3
+
+    def _log_gain(self, omega_mrad_s: float) -> float:
+        poles = sum(math.log1p((omega_mrad_s / node.pole_mrad_s) ** 2) for node in self.nodes)
+        return math.log(self.integrator_mrad_s / omega_mrad_s) - poles / 2
+
+    def crossover_mrad_s(self) -> float:
+        """The frequency where |L| falls through 1, found by bisection on log w."""
+        integrator = self.integrator_mrad_s
+        if not self.nodes:
+            return integrator
+        low, high = math.log(integrator * 1e-6), math.log(integrator * 1e6)
+        if not self._log_gain(math.exp(low)) > 0:
+            raise PredictError(
+                f"nodes: |L| does not cross 1 between {math.exp(low):.3g} and {math.exp(high):.3g} Mrad/s")
+        for _ in range(BISECTION_STEPS):
+            middle = (low + high) / 2
+            if self._log_gain(math.exp(middle)) > 0:
+                low = middle
+            else:
+                high = middle
+        return math.exp((low + high) / 2)
+
+    def phase_margin_deg(self) -> float:
+        """90 degrees less the phase every node pole takes at the crossover."""
+        crossover = self.crossover_mrad_s()
+        return 90 - sum(math.degrees(math.atan(crossover / node.pole_mrad_s)) for node in self.nodes)
+
+    def crossover_mhz(self) -> float:
+        """The crossover in MHz, as an ac bench reports it."""
+        return self.crossover_mrad_s() / (2 * math.pi)
