@@ -72,7 +72,9 @@ device tables (doc/chars.rst). ``make sized`` runs that command.
 
 All copier outputs have the size of the input device, as the budget of the
 breakpoint error requires. The keep-alive current Ika is 2 uA, and the copier
-input is not regulated in this record.
+input of the drawn copier4 is not regulated yet (the record's regulated_input is
+false). The record also holds the regulated input chosen by the copier study,
+section Regulated input, which is not drawn yet.
 
 Sizing from the tables
 ----------------------
@@ -936,3 +938,480 @@ prediction, its line of row 3, but it cannot meet row 5.
 What the bench leaves out: the bias cell (vcp is ideal), the comparator nodes'
 clamps (held at vdd / 2), the 10 kOhm load (out is held by a source), the
 keep-alive sinks (ideal) and any source capacitance on iin.
+
+Regulated input
+---------------
+
+The passive copier settles IX in 38.5 ns at ss, against the 14 ns that are its
+share of row 5, so its gate line must be driven by a regulated input. The
+input current arrives at a fast node of low impedance, and the error current
+there is mirrored with a gain k onto the gate line, so that the loop's slow
+pole lies near k gm / CG of the input device. Two candidate stages were
+studied on the schematic. Both drive the gate line of copier4_core, the copier
+of the sizing record with its gate line (pin gate) and the drain of its input
+cascode (pin fast) brought out, which ``fukara build`` writes to
+cells/copier4_core.spice.
+
+.. list-table:: Candidate stages
+   :header-rows: 1
+   :widths: 16 28 56
+
+   * - Candidate
+     - Netlist
+     - Circuit
+   * - diode sense
+     - cells/copier4_stage.spice, written by ``fukara build`` from the
+       sizing record
+     - a cascoded PMOS diode of two units at the fast node carries the bias
+       current and any error current, a cascoded copy of one unit feeds a
+       wide-swing NMOS mirror of one unit in and four out, and its output
+       sinks from the gate line against a cascoded PMOS pull-up of two bias
+       units. A cascoded NMOS sink takes one bias unit out of the fast node,
+       so the copier's input device carries the input current alone.
+   * - follower
+     - benches/regulated/fvf.spice
+     - a flipped voltage follower holds the fast node: a PMOS follower from
+       the fast node with its gate at vss and a cascoded sink of one bias
+       unit, and a PMOS shunt into the fast node whose gate is the follower's
+       drain. A copy of the shunt feeds the same mirror of gain 2 and the
+       same pull-up.
+
+The gain of both is k = 2 and the bias unit is 3 uA. In both, the pin iin is
+the source of an NMOS common-gate input device (3.8 um by 0.3 um) whose drain
+is the fast node, so the source's capacitance on iin sets a pole of its own
+outside the loop. The copier's input cascode stays in the loop, between the
+input device's drain din and the fast node. It carries the input device's
+current with the gate and size of the output cascodes, so din follows the
+output cascodes' sources at every input. The pole that it adds at din lies
+far above the crossover, because din carries only 34 fF at ss (Cin's source
+and the input device's drains, from the ac admittance of din at 2 uA in an
+exploratory run kept outside the project). In the diode
+sense stage the sense diode and its copy sit under PMOS cascodes with a
+common gate vbx, so both drains sit at vbx plus the same VSG at every input,
+and every mirror of the stage is cascoded for the same reason.
+
+The benches give the stage its bias from ideal sources, as the bias cell
+will: 3 uA into ibias, vbn = 0.75 V on the input device's gate, vcn = 0.6 V
+on the NMOS cascodes, vbx = vdd - 0.7 V on the sense cascodes and
+vcpu = vdd - 0.75 V on the pull-up cascodes. vcp is vdd - 0.72 V, as on the
+copier cell bench.
+
+Study bench
+~~~~~~~~~~~
+
+benches/copier_study.sp runs one candidate at one corner. The outputs are
+held as on the copier cell bench (the copies at vdd / 2, ix at
+vdd / 2 + 80 mV), the input is an ideal sink of the signal plus 2 uA of Ika,
+and 0 or 0.5 pF sits on iin. It prints the stage's supply current (its own
+supply source, which also feeds ibias), the error of IX and the voltages of
+iin and the fast node from a dc sweep, writes the loop gain at 0 and 20 uA
+with 0 and 0.5 pF, the 0 to 20 uA step with 0 and 0.5 pF, and a step of
+0.2 uA at 20 uA. benches/copier_study_match.sp runs 40 mismatch samples of
+the stage with seeds 1 to 40 at tt and 1.08 V, with 12 uA of signal and Ika,
+and prints the stage's own error on the copier's input, the current of the
+input cascode minus the input. ``make study-copier`` runs both decks for both
+candidates at the five corners, at ff with 1.2 V, and at ff with 1.2 V and
+125 C, through studies/copier_study.py, and benches/copier_study_post.py
+computes the figures from the written data.
+
+The loop is broken at the gate line. The stage's output joins the copier's
+gate line through 1 GH, which carries the bias but no ac current, and is held
+at ac ground by 1 F. An ac current injected into the gate line then returns
+through the stage into the 1 F capacitor, and the loop gain is minus the
+returned current over the injected one. The phase margin is 180 degrees plus
+its phase where its magnitude falls through 1, with the phase unwrapped from
+the lowest frequency, and the smallest margin is taken if the magnitude
+crosses 1 more than once. The method was cross-checked against the overshoot
+of the 0.2 uA step at 20 uA with 0 pF, read as a loop of an integrator and one
+pole: at ss the diode sense stage overshoots by 7.8 %, which gives
+61.2 degrees, against 58.1 degrees from the loop gain, and the follower by
+18.9 %, which gives 49.2 degrees, against 48.5 degrees.
+
+Settling follows the copier cell bench: from the 50 % point of the input edge
+to the last time IX lies outside 0.16 uA of its final value.
+
+Results
+~~~~~~~
+
+Every figure below is from ``make study-copier`` at commit 5e75312, which
+took 125 s of wall time with 2 jobs for 16 runs.
+
+.. list-table:: Phase margin and crossover of the loop broken at the gate line
+   :header-rows: 1
+
+   * - Input, iin
+     - diode sense, ss
+     - diode sense, ff
+     - follower, ss
+     - follower, ff
+   * - 0 uA, 0 pF
+     - 73.6 deg, 14.0 MHz
+     - 73.6 deg, 18.8 MHz
+     - 68.3 deg, 14.3 MHz
+     - 66.2 deg, 20.0 MHz
+   * - 0 uA, 0.5 pF
+     - 71.1 deg, 13.1 MHz
+     - 72.4 deg, 18.2 MHz
+     - 66.8 deg, 13.4 MHz
+     - 65.5 deg, 19.4 MHz
+   * - 20 uA, 0 pF
+     - 58.1 deg, 41.4 MHz
+     - 58.4 deg, 57.3 MHz
+     - 48.5 deg, 38.4 MHz
+     - 45.5 deg, 53.1 MHz
+   * - 20 uA, 0.5 pF
+     - 52.2 deg, 36.3 MHz
+     - 54.7 deg, 52.9 MHz
+     - 45.8 deg, 34.6 MHz
+     - 44.2 deg, 49.5 MHz
+
+.. list-table:: Steps at ss
+   :header-rows: 1
+
+   * - Figure
+     - diode sense
+     - follower
+   * - IX rise into 0.16 uA, 0 pF
+     - 17.5 ns
+     - 21.4 ns
+   * - IX rise into 0.16 uA, 0.5 pF
+     - 37.0 ns
+     - 36.1 ns
+   * - IX fall into 0.16 uA, 0 pF
+     - 69.3 ns
+     - 73.3 ns
+   * - IX fall into 0.16 uA, 0.5 pF
+     - 82.9 ns
+     - 83.6 ns
+   * - IX 8 ns after the falling edge, 0 pF
+     - 13.82 uA
+     - 13.69 uA
+   * - IX 8 ns after the falling edge, 0.5 pF
+     - 14.70 uA
+     - 14.86 uA
+   * - overshoot of a 0.2 uA step at 20 uA, 0 pF
+     - 7.8 %
+     - 18.9 %
+   * - margin from that overshoot
+     - 61.2 deg
+     - 49.2 deg
+
+.. list-table:: Supply current at ff and 1.2 V, and voltages at ss and 1.08 V
+   :header-rows: 1
+
+   * - Figure
+     - diode sense
+     - follower
+   * - stage supply current, 20 uA input
+     - 16.5 uA
+     - 18.1 uA
+   * - stage supply current, 0 uA input
+     - 16.5 uA
+     - 18.0 uA
+   * - iin at 0 uA, ss
+     - 427 mV
+     - 429 mV
+   * - iin at 20 uA, ss
+     - 298 mV
+     - 299 mV
+   * - fast node at 20 uA, ss
+     - 594 mV
+     - 614 mV
+
+The error is IX minus the input, and its percentage is of the signal current.
+
+.. list-table:: Error of IX with the stage
+   :header-rows: 1
+
+   * - Corner
+     - diode sense, 4 uA
+     - diode sense, 20 uA
+     - follower, 4 uA
+     - follower, 20 uA
+   * - tt
+     - 0.052 uA (1.30 %)
+     - 0.044 uA (0.22 %)
+     - 0.181 uA (4.52 %)
+     - 0.172 uA (0.86 %)
+   * - ss
+     - 0.043 uA (1.07 %)
+     - 0.014 uA (0.07 %)
+     - 0.134 uA (3.35 %)
+     - 0.103 uA (0.52 %)
+   * - ff
+     - 0.066 uA (1.65 %)
+     - 0.072 uA (0.36 %)
+     - 0.267 uA (6.67 %)
+     - 0.272 uA (1.36 %)
+   * - sf
+     - 0.052 uA (1.31 %)
+     - 0.047 uA (0.23 %)
+     - 0.185 uA (4.62 %)
+     - 0.178 uA (0.89 %)
+   * - fs
+     - 0.054 uA (1.34 %)
+     - 0.043 uA (0.21 %)
+     - 0.180 uA (4.50 %)
+     - 0.169 uA (0.84 %)
+   * - ff, 1.2 V
+     - 0.054 uA (1.35 %)
+     - 0.053 uA (0.26 %)
+     - 0.219 uA (5.48 %)
+     - 0.217 uA (1.09 %)
+   * - ff, 1.2 V, 125 C
+     - 0.236 uA (5.90 %)
+     - 0.252 uA (1.26 %)
+     - 0.436 uA (10.90 %)
+     - 0.449 uA (2.24 %)
+
+At ff with 1.2 V and 125 C the fast node of both stages sits so high (829 mV
+at 0 uA for the diode sense stage) that the input cascode, whose source din is
+only some 100 mV higher, leaves saturation. din then no longer follows the
+output cascodes' sources, and IX errs by 0.24 to 0.25 uA.
+
+.. list-table:: The crossing at ff, 1.2 V and 125 C
+   :header-rows: 1
+
+   * - Figure
+     - diode sense
+     - follower
+   * - margin, 0 uA, 0 pF
+     - 68.4 deg, 13.8 MHz
+     - 62.6 deg, 14.5 MHz
+   * - margin, 0 uA, 0.5 pF
+     - 67.2 deg, 13.1 MHz
+     - 62.1 deg, 13.8 MHz
+   * - margin, 20 uA, 0 pF
+     - 49.6 deg, 38.3 MHz
+     - 43.0 deg, 36.0 MHz
+   * - margin, 20 uA, 0.5 pF
+     - 46.8 deg, 34.7 MHz
+     - 41.8 deg, 33.1 MHz
+   * - IX rise, 0 pF
+     - 18.6 ns
+     - 30.3 ns
+   * - IX rise, 0.5 pF
+     - 35.0 ns
+     - 38.4 ns
+   * - IX fall, 0 pF
+     - 70.1 ns
+     - 69.1 ns
+   * - IX 8 ns after the falling edge, 0 pF
+     - 14.07 uA
+     - 13.74 uA
+   * - stage supply current, 20 uA
+     - 16.7 uA
+     - 18.9 uA
+   * - iin at 0 uA
+     - 534 mV
+     - 534 mV
+   * - iin at 20 uA
+     - 402 mV
+     - 403 mV
+   * - fast node at 0 uA
+     - 829 mV
+     - 831 mV
+
+.. list-table:: The stage's error over 40 mismatch samples at tt and 1.08 V, 14 uA
+   :header-rows: 1
+
+   * - Figure
+     - diode sense
+     - follower
+   * - mean of the stage's error on the copier input
+     - 0.019 uA
+     - 0.101 uA
+   * - sigma of the stage's error
+     - 0.668 uA
+     - 0.449 uA
+   * - sigma of copy 3 against the input
+     - 0.653 uA
+     - 0.474 uA
+
+Choice
+~~~~~~
+
+The diode sense stage is chosen, and the sizing record holds it. At ss it
+keeps 58.1 degrees at 20 uA with no source capacitance where the follower
+keeps 48.5 degrees, settles IX in 17.5 ns where the follower takes 21.4 ns,
+draws 16.5 uA at ff and 1.2 V against 18.1 uA, and errs by 0.07 uA or less at
+the five corners where the follower errs by up to 0.27 uA. The follower's own
+loop, between its follower and its shunt, adds the lag of a second node at
+the same bias current, which the diode avoids. The cause of its larger error
+was not isolated.
+
+The stage's groups in the sizing record are sized by ``fukara size`` from the
+tables, each unit at a gm/ID at ss with its own current at balance (the bias
+unit of 3 uA, or half of it in the sense diode, its copy and the mirror).
+
+.. list-table:: The regulated input in the sizing record
+   :header-rows: 1
+   :widths: 22 14 16 12 36
+
+   * - Group
+     - Type
+     - Unit W / L
+     - Units
+     - gm/ID at ss
+   * - input
+     - NMOS
+     - 3.8 um / 0.3 um
+     - 1
+     - 11 at 22 uA
+   * - sense
+     - PMOS
+     - 0.8 um / 0.4 um
+     - 2
+     - 10
+   * - sense_cascode
+     - PMOS
+     - 1.85 um / 0.2 um
+     - 2
+     - 16
+   * - copy
+     - PMOS
+     - 0.8 um / 0.4 um
+     - 1
+     - 10
+   * - copy_cascode
+     - PMOS
+     - 1.85 um / 0.2 um
+     - 1
+     - 16
+   * - mirror_in, mirror_out
+     - NMOS
+     - 0.25 um / 0.3 um
+     - 1, 4
+     - 11
+   * - mirror_cascode
+     - NMOS
+     - 0.9 um / 0.3 um
+     - 1 for each mirror unit
+     - 16
+   * - bias
+     - NMOS
+     - 1.35 um / 2 um
+     - 1 each for the reference, the fast node's sink and the pull-up's
+       reference
+     - 8
+   * - bias_cascode
+     - NMOS
+     - 3.75 um / 0.5 um
+     - 1 for each bias unit
+     - 17
+   * - pullup_ref, pullup
+     - PMOS
+     - 6 um / 2 um
+     - 1, 2
+     - 9.25
+   * - pullup_cascode
+     - PMOS
+     - 3.05 um / 0.5 um
+     - 1 for each pull-up unit
+     - 11.75
+
+The record's gain k is the copy's units over the sense's times the mirror's
+output units over its input units, and the pull-up must hold k bias units, or
+the gate line would balance at another current in the sense diode. The record
+refuses a stage whose counts break either rule.
+
+Loop estimate
+~~~~~~~~~~~~~
+
+src/fukara/predict.py estimates the loop as an integrator k gm / (s CG) with
+one pole g / C for each fast node inside it, where g is gm/ID times the
+node's bias current. The crossover solves a loop gain of 1, and the margin is
+90 degrees less the phase of the poles there. tests/test_copier_study.py
+takes gm/ID of the input device and the gate line from the sizing record,
+gm/ID of the sense diode and the mirror from the sizing targets, and the
+capacitances of the fast node and the mirror's input node from their ac
+admittance at 100 MHz (tests/cases/copier4_stage_loop.sp, at ss and 22 uA),
+and compares the estimate with the loop gain of the same deck. It fails when
+either figure lies more than a factor of 1.5 from the bench.
+
+.. list-table:: Loop estimate against the loop gain at ss, 20 uA and 0 pF
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Estimate
+     - Bench
+     - Ratio
+   * - integrator k gm / CG
+     - 45.7 MHz
+     -
+     -
+   * - fast node, 3 uA, 28.5 fF
+     - 1054 Mrad/s
+     -
+     -
+   * - mirror input, 1.5 uA, 5.2 fF
+     - 3183 Mrad/s
+     -
+     -
+   * - crossover
+     - 44.0 MHz
+     - 41.4 MHz
+     - 1.06
+   * - phase margin
+     - 70.3 degrees
+     - 58.1 degrees
+     - 1.21
+
+The same tests require the chosen stage to hold IX within 0.08 uA of the
+input at ss and 22 uA, and keep two listed misses that do not fail the tests:
+the same bound at ff with 1.2 V and 125 C, and a sigma of the stage's own
+error of at most 0.026 uA over 40 samples, the share of the breakpoint
+budget that the copier, scaler and comparator lines leave. The figures that
+benches/copier_study_post.py computes (margin and crossover, settling, the
+overshoot and its margin) are checked on synthetic traces with known answers,
+and a missing or garbled file must fail.
+
+The estimate leaves out the copier itself. With an ideal stage (the fast node
+held by a voltage source and its current mirrored by an ideal gain of 3) the
+schematic copier keeps only 75 degrees at 20 uA at ss, not 90, in an
+exploratory run kept outside the project. That lag comes from the delay of din
+and the input device's own charge, which the estimate's two poles do not
+hold.
+
+Row 5 and the first attempt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No candidate reaches the plan's point. The chosen stage settles IX in 17.5 ns
+at ss with no source capacitance and 37.0 ns with 0.5 pF, against about
+14 ns. It keeps 58.1 and 52.2 degrees at 20 uA against 60 at ss, and 49.6 and
+46.8 degrees at ff with 1.2 V and 125 C. It draws 16.5 uA at ff and 1.2 V,
+0.5 uA over the supply table's 16 uA. Its error of IX meets 0.08 uA at the
+five corners, at 0.072 uA at most, but not at ff with 1.2 V and 125 C. These
+figures are recorded as the first attempt at row 5, on the schematic. Because
+row 5 is defined on the extracted folder, this attempt is not one of the
+row's three attempts, which must each run on an extracted path.
+
+Row 5's budget at ss was the copy's rise to its tap, the comparator's
+decision and out's settling after the last steer, 17 ns together on the
+schematic, with IX itself expected at about 14 ns. IX now takes 17.5 ns alone
+with the specification's ideal source, so the regulated input's line is
+3.5 ns short before the comparator's line is counted, and 23 ns short with
+0.5 pF on iin.
+
+The line that is short is the stage's speed for its current. With 3 uA in the
+sense diode, whose VSG is fixed by the fast node's voltage, the fast node's
+pole lies near 1050 Mrad/s, so k = 2 already costs 14 degrees there and the
+copier another 15. In exploratory runs of an earlier sizing of the same stage
+(a sense diode of 1.5 um, kept outside the project), k = 2.5 raised the
+crossover at ss from 41 to 50 MHz and cut the margin at 20 uA from 54 to 44
+degrees, and k = 3 gave 59 MHz and 34 degrees. With 0.5 pF on iin IX
+overshoots to 25.7 uA at ss, 3.7 uA above its final value, and rings for some
+20 ns (study run at commit 5e75312). The large-signal cause of that ringing
+was not isolated in this study.
+
+The stage's mismatch is the larger problem. Its own error on the copier's
+input has a sigma of 0.67 uA over 40 samples, against a whole breakpoint
+budget of 0.110 uA, because the mirror that sets the sense diode's current at
+balance is of minimum size for speed (0.25 um by 0.3 um). Every copier output
+carries the same error, so it moves every breakpoint of a sample together.
+A stage whose balance is set by devices large enough for the budget (about
+150 um2 for each NMOS mirror device at gm/ID 11 for a pair sigma of 0.5 %)
+would put more than a picofarad on the mirror's input node. The next attempt must therefore take
+the stage's bias current out of the copier's input device, or trim it, and
+is recorded in signoff/pending with these figures.

@@ -59,8 +59,12 @@ Findings of the design review
        4 uA, and at ss takes 50.2, 38.5 and 36.3 ns with the copier sized for
        row 3, which confirms the finding (rows copier_settle_rise_ka0 to _ka4, pending). The settling
        estimate of predict.py is compared with it in tests/test_copier_bench.py.
-       The regulated input lands in step *regulated copier input study* and
-       row 5 in step *step and sine benches*.
+       The copier study (doc/copier.rst, section Regulated input, make
+       study-copier at commit 5e75312) settles IX in 17.5 ns at ss with the
+       chosen diode sense stage and no source capacitance, recorded as the
+       first attempt at row 5 on the schematic, which does not meet IX's
+       share (fukara:regulated_input_settling, pending). Under R25 it is not
+       one of the row's three attempts, which need an extracted path. Row 5 itself lands in step *step and sine benches*.
    * - R3
      - high
      - With a 20 uA input at ss, out sits at 0.62 V and leaves only 0.46 V for
@@ -266,9 +270,13 @@ column, and lands in the step named there.
      - The pin table states a source capacitance range for iin. The
        phase-margin and step benches run at both ends of that range, with
        phase margin taken at 0 and 20 uA input.
-     - Not built yet. Kept open by fukara:regulated_input_source_cap, in
-       step *regulated copier input study*. The range of 0 to 0.5 pF is
-       stated in the pin table of doc/folder.rst.
+     - Partly covered. The copier study (doc/copier.rst, section Regulated
+       input, make study-copier at commit 5e75312) measures the loop gain and
+       the steps of both candidates with 0 and 0.5 pF on iin. The chosen
+       stage keeps 52.2 degrees at 20 uA with 0.5 pF at ss and its IX
+       overshoots by 3.7 uA, against 58.1 degrees with 0 pF, so the finding
+       stands (fukara:regulated_input_source_cap, pending). The range of 0 to
+       0.5 pF is stated in the pin table of doc/folder.rst.
 
 Findings of the later reviews
 -----------------------------
@@ -324,8 +332,16 @@ the part of R15 that concerns the passive copier touch what is built.
        0.3 %. The common-gate input device only keeps the source capacitance
        out of the loop. The supply table carries 16 uA for the stage, and
        20 uA with 0 pF is named as the expected worst case of phase margin.
-     - Not covered yet. Step *regulated copier input study*, with the
-       copier study of at least two candidates.
+     - Partly covered. The copier study (doc/copier.rst, section Regulated
+       input, make study-copier at commit 5e75312) compares a diode sense
+       stage and a flipped voltage follower, both with k = 2 and a 3 uA bias
+       unit. The diode sense stage is chosen: at ss its loop crosses over at
+       41.4 MHz with 58.1 degrees at 20 uA and 0 pF, IX settles in 17.5 ns,
+       and it draws 16.5 uA at ff and 1.2 V. None of these meets its line
+       (pending rows fukara:regulated_input_margin, _settling and _supply),
+       and its own mismatch gives 0.67 uA of sigma on the copier's input.
+       predict.py's loop estimate is compared with the loop gain in
+       tests/test_copier_study.py.
        The passive copier it must beat settles IX in 38.5 ns at ss with 2 uA
        of Ika on the copier cell bench, with the copier sized for row 3.
    * - R16
@@ -514,4 +530,8 @@ built, through the copier cell bench.
        systematic error and the comparator's offset, and the stage's own
        spread gets a line in the sigma table.
      - Not covered yet. Step *mismatch rows and faults*, which states the
-       split in doc/folder.rst, section Budgets.
+       split in doc/folder.rst, section Budgets. The copier study measures
+       the chosen stage's own error on the copier's input over 40 samples at
+       tt and 1.08 V: a mean of 0.019 uA and a sigma of 0.67 uA, which alone
+       is six times the whole sigma budget (doc/copier.rst, section Regulated
+       input, make study-copier at commit 5e75312).

@@ -15,6 +15,9 @@ import copier_study_post  # noqa: E402
 
 MISS = 1.5
 STAGE_ERROR_UA = 0.08
+# the stage's share of the breakpoint sigma that the copier, scaler and comparator lines leave, sqrt(0.110^2 - 0.107^2)
+STAGE_SIGMA_UA = 0.026
+HOT = kit.Corner("ff_hot", "ff", 1.2, 125.0, "bcs")
 
 
 def write_loop(path, w0, pole):
@@ -162,6 +165,29 @@ def test_sizes_run_at_their_gm_id(stage_loop):
 
 def test_stage_balances_the_input(stage_loop):
     assert abs(stage_loop["ix_err_ua"]) <= STAGE_ERROR_UA
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: at ff, 1.2 V and 125 C the fast node sits so high that the "
+                          "input cascode leaves saturation, and IX errs by about 0.25 uA")
+def test_stage_balances_the_input_hot(tmp_path):
+    files = {name: (ROOT / "cells" / name).read_text() for name in ("copier4_core.spice", "copier4_stage.spice")}
+    found = spice.run((ROOT / "tests/cases/copier4_stage_loop.sp").read_text(), tmp_path, HOT, files)
+    assert abs(found["ix_err_ua"]) <= STAGE_ERROR_UA
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="listed miss: the stage's minimum-size mirror sets its balance, and its "
+                          "own error has a sigma near 0.67 uA over 40 samples")
+def test_stage_spread_fits_the_breakpoint_budget(tmp_path):
+    sys.path.insert(0, str(ROOT / "studies"))
+    import copier_study
+
+    files = {"copier4_core.spice": (ROOT / "cells/copier4_core.spice").read_text(),
+             "regulated_stage.spice": copier_study.stage_file("diode")}
+    found = spice.run((ROOT / "benches/copier_study_match.sp").read_text(), tmp_path, kit.CORNERS["tt"], files,
+                      vdd=kit.CORNERS["ss"].vdd, mismatch=True)
+    assert found["stage_err_sigma_ua"] <= STAGE_SIGMA_UA
 
 
 def test_loop_gain_is_read_in_its_sense(tmp_path):
