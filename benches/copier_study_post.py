@@ -2,15 +2,13 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
+sys.path[:0] = [str(Path(__file__).resolve().parents[1] / "src"), str(Path(__file__).resolve().parent)]
 
+import copier_post  # noqa: E402
 from fukara import measure  # noqa: E402
 
-STEP_UA = 20.0
 SMALL_STEP_UA = 0.2
-BAND_UA = 0.16
-WINDOW_S = 20e-9
-FALL_PROBE_S = 8e-9
+WINDOW_S = copier_post.WINDOW_S
 LEVELS = {"0": "0u", "20u": "20u"}
 SOURCE_CAPS = {"0": "0pf", "0.5p": "05pf"}
 
@@ -29,21 +27,7 @@ def loop_figures(folder: Path) -> dict[str, float]:
 def step_figures(folder: Path) -> dict[str, float]:
     figures = {}
     for cap, tag in SOURCE_CAPS.items():
-        path = folder / f"step_{cap}.txt"
-        trace = measure.read_wrdata(path, 2)
-        time = trace.time
-        source, ix = ([1e6 * value for value in column] for column in trace.columns)
-        middle = source[0] + STEP_UA / 2
-        rise = measure.crossing(time, source, middle, time[0], rising=True)
-        fall = measure.crossing(time, source, middle, rise, rising=False)
-        top = measure.final_value(time, ix, fall, WINDOW_S)
-        bottom = measure.final_value(time, ix, rise, WINDOW_S)
-        if top - bottom < STEP_UA / 2:
-            raise measure.MeasureError(f"{path.name}: ix steps by {top - bottom:.3g} uA for a {STEP_UA:g} uA input")
-        probe = fall + FALL_PROBE_S
-        figures[f"settle_rise_{tag}_ns"] = 1e9 * measure.settling_time(time, ix, rise, fall, BAND_UA, WINDOW_S)
-        figures[f"settle_fall_{tag}_ns"] = 1e9 * measure.settling_time(time, ix, fall, time[-1], BAND_UA, WINDOW_S)
-        figures[f"ix_fall8_{tag}_ua"] = measure.value_at(time, ix, probe) - measure.value_at(time, source, probe)
+        figures.update(copier_post.step_figures(folder / f"step_{cap}.txt", tag))
     return figures
 
 

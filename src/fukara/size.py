@@ -103,30 +103,20 @@ class Request:
         return 1000 * (self.ss_supply_v - out)
 
 
-def table_path(folder: Path, section: str) -> Path:
-    return Path(folder) / chars.file_name(DEVICE, section)
-
-
-def load_tables(folder: Path) -> dict[str, chars.Table]:
-    tables = {}
-    for section in NEEDED:
-        path = table_path(folder, section)
-        if not path.exists():
-            raise SizeError(f"{path}: no table of {DEVICE} at {section}, which the copier needs; "
-                            f"fukara chars --device {DEVICE} --corners {section} writes it")
-        table = chars.load(path)
-        if (table.device, table.section) != (DEVICE, section):
-            raise SizeError(f"{path}: holds {table.device} at {table.section}, not {DEVICE} at {section}")
-        tables[section] = table
-    device, section = STAGE_TABLES
+def _load_table(folder: Path, device: str, section: str, user: str) -> chars.Table:
     path = Path(folder) / chars.file_name(device, section)
     if not path.exists():
-        raise SizeError(f"{path}: no table of {device} at {section}, which the regulated input needs; "
+        raise SizeError(f"{path}: no table of {device} at {section}, which {user} needs; "
                         f"fukara chars --device {device} --corners {section} writes it")
     table = chars.load(path)
     if (table.device, table.section) != (device, section):
         raise SizeError(f"{path}: holds {table.device} at {table.section}, not {device} at {section}")
-    tables["nmos_ss"] = table
+    return table
+
+
+def load_tables(folder: Path) -> dict[str, chars.Table]:
+    tables = {section: _load_table(folder, DEVICE, section, "the copier") for section in NEEDED}
+    tables["nmos_ss"] = _load_table(folder, *STAGE_TABLES, "the regulated input")
     return tables
 
 
