@@ -37,10 +37,9 @@ def small_step_figures(folder: Path) -> dict[str, float]:
     source, ix = ([1e6 * value for value in column] for column in trace.columns)
     rise = measure.crossing(time, source, source[0] + SMALL_STEP_UA / 2, time[0], rising=True)
     share = measure.overshoot(time, ix, rise, time[-1], WINDOW_S)
-    figures = {"small_overshoot_pct": 100 * share}
-    if share > 0:
-        figures["margin_from_overshoot_deg"] = measure.margin_from_overshoot(share)
-    return figures
+    if share == 0:
+        raise measure.MeasureError("small.txt: ix does not overshoot the small step, so no margin can be read from it")
+    return {"small_overshoot_pct": 100 * share, "margin_from_overshoot_deg": measure.margin_from_overshoot(share)}
 
 
 def figures(folder: Path) -> dict[str, float]:

@@ -115,21 +115,30 @@ def test_post_garbled_file_fails(synthetic):
         copier_study_post.figures(synthetic)
 
 
+def test_post_small_step_without_overshoot_fails(synthetic):
+    write_small(synthetic / "small.txt", 1 - 1e-9)
+    with pytest.raises(measure.MeasureError, match="does not overshoot"):
+        copier_study_post.figures(synthetic)
+
+
 def test_post_dead_mirror_fails(synthetic):
     write_step(synthetic / "step_0.txt", 2e-9, gain=0.05)
     with pytest.raises(measure.MeasureError, match="ix steps by"):
         copier_study_post.figures(synthetic)
 
 
-@pytest.fixture(scope="module")
-def stage_loop(tmp_path_factory, committed):
+def run_stage_loop(folder, corner):
     files = {name: (ROOT / "cells" / name).read_text() for name in ("copier4_core.spice", "copier4_stage.spice")}
-    folder = tmp_path_factory.mktemp("stage_loop")
-    found = spice.run((ROOT / "tests/cases/copier4_stage_loop.sp").read_text(), folder, kit.CORNERS["ss"], files)
+    found = spice.run((ROOT / "tests/cases/copier4_stage_loop.sp").read_text(), folder, corner, files)
     trace = measure.read_ac(folder / "loop.txt", 1)
     crossover_hz, found["margin_deg"] = measure.loop_margin(trace.freq, trace.columns[0])
     found["crossover_mhz"] = crossover_hz / 1e6
     return found
+
+
+@pytest.fixture(scope="module")
+def stage_loop(tmp_path_factory):
+    return run_stage_loop(tmp_path_factory.mktemp("stage_loop"), kit.CORNERS["ss"])
 
 
 def estimate(committed, found):
@@ -139,7 +148,7 @@ def estimate(committed, found):
         predict.LoopNode("fast", stage.bias_ua, size.STAGE_SIZING["sense"][1], found["fast_cap_ff"]),
         predict.LoopNode("mirror input", sense_unit, size.STAGE_SIZING["mirror_in"][1], found["zin_cap_ff"]),
     )
-    return predict.RegulatedLoop(size.Request(4, 4.0, 1.2, 2.0).full_scale_ua, committed.predicted["copier_gm_id_ss"],
+    return predict.RegulatedLoop(committed.targets["copier_current_ua"], committed.predicted["copier_gm_id_ss"],
                                  committed.predicted["copier_gate_cap_ss_ff"], stage.gain_k, nodes)
 
 
@@ -171,9 +180,7 @@ def test_stage_balances_the_input(stage_loop):
                    reason="listed miss: at ff, 1.2 V and 125 C the fast node sits so high that the "
                           "input cascode leaves saturation, and IX errs by about 0.25 uA")
 def test_stage_balances_the_input_hot(tmp_path):
-    files = {name: (ROOT / "cells" / name).read_text() for name in ("copier4_core.spice", "copier4_stage.spice")}
-    found = spice.run((ROOT / "tests/cases/copier4_stage_loop.sp").read_text(), tmp_path, HOT, files)
-    assert abs(found["ix_err_ua"]) <= STAGE_ERROR_UA
+    assert abs(run_stage_loop(tmp_path, HOT)["ix_err_ua"]) <= STAGE_ERROR_UA
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,

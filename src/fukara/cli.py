@@ -98,7 +98,7 @@ def size_group():
 @click.option("--out", "out_path", default=None, type=click.Path(path_type=Path),
               show_default="designs/folderN/sized.json for N folds", help="the sizing record to write")
 def size_folder(folds: int, fold_current: str, vdd: float, keep_alive: str, table_dir: Path, out_path: Path | None):
-    """Size the folder's copier and its cascode and write the sizing record."""
+    """Size the folder's copier, its cascode and its regulated input, and write the sizing record."""
     out_path = out_path or Path(f"designs/folder{folds}/sized.json")
     request = size.Request(folds, _microamps("fold-current", fold_current), vdd,
                            _microamps("keep-alive", keep_alive))
