@@ -4,7 +4,7 @@ FUKARA := $(VENV)/bin/fukara
 RECORD := designs/folder4/sized.json
 RING_CELLS := copier4
 
-.PHONY: all install tables sized views netlists rings signoff test predictions study-copier clean
+.PHONY: all install tables sized views netlists rings signoff test predictions study-copier study-comparator clean
 
 all: signoff
 
@@ -42,6 +42,9 @@ predictions: install
 
 study-copier: install
 	$(VENV)/bin/python studies/copier_study.py --jobs 2
+
+study-comparator: install
+	$(VENV)/bin/python studies/comparator_study.py --jobs 2
 
 clean:
 	rm -rf build

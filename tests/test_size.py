@@ -47,7 +47,7 @@ def test_record_names_its_command_and_tables(committed):
     assert committed.made.command == "fukara size folder --folds 4 --fold-current 4u --vdd 1.2"
     assert committed.made.tables == {name: chars.digest(TABLES / name)
                                      for name in ("sg13_lv_pmos.mos_ss.txt", "sg13_lv_pmos.mos_tt.txt",
-                                                  "sg13_lv_nmos.mos_ss.txt")}
+                                                  "sg13_lv_nmos.mos_ss.txt", "sg13_lv_nmos.mos_tt.txt")}
 
 
 def test_missing_nmos_table_is_refused(tmp_path):

@@ -113,7 +113,9 @@ def size_folder(folds: int, fold_current: str, vdd: float, keep_alive: str, tabl
     table = Table(Column("group", no_wrap=True), "unit W / L (um)", "fingers", "units", "device W / L (um)",
                   "device gate area (um2)")
     stage = sized.stage.groups if sized.stage is not None else {}
-    for name, group in [*sized.groups.items(), *((f"stage {name}", group) for name, group in stage.items())]:
+    comparator = sized.comparator.groups if sized.comparator is not None else {}
+    for name, group in [*sized.groups.items(), *((f"stage {name}", group) for name, group in stage.items()),
+                        *((f"comparator {name}", group) for name, group in comparator.items())]:
         table.add_row(name, f"{group.w_um:g} / {group.l_um:g}", str(group.fingers), str(group.units),
                       f"{group.total_w_um:g} / {group.l_um:g}", f"{group.area_um2:g}")
     console = Console(highlight=False, emoji=False)
@@ -121,6 +123,10 @@ def size_folder(folds: int, fold_current: str, vdd: float, keep_alive: str, tabl
     if sized.stage is not None:
         console.print(f"regulated input: {sized.stage.topology}, bias {sized.stage.bias_ua:g} uA, "
                       f"gain k = {sized.stage.gain_k:g}")
+    if sized.comparator is not None:
+        rc, cc = sized.comparator.rc, sized.comparator.cc
+        console.print(f"comparator: {sized.comparator.topology}, RC rppd {rc.w_um:g} / {rc.l_um:g} um, "
+                      f"CC cap_cmim {cc.w_um:g} / {cc.l_um:g} um")
     for name, value in sized.predicted.items():
         console.print(f"{name} = {value:g} {unit_of(name)}")
     console.print(f"cells: {netlist.copier_cell(sized)}, written by fukara build folder {out_path}")
@@ -144,10 +150,13 @@ def build_folder(record_path: Path, cells_dir: Path, build_dir: Path | None):
         record = load(record_path)
         source = record_path.as_posix()
         texts = {netlist.copier_cell(record): netlist.copier(record, source)}
-        # the regulated input is not drawn yet, so its cells exist as netlists for the copier study only
+        # the regulated input and the comparator are not drawn yet, so their cells exist as netlists for
+        # the studies only
         if record.stage is not None:
             texts[netlist.core_cell(record)] = netlist.copier_core(record, source)
             texts[netlist.stage_cell(record)] = netlist.stage(record, source)
+        if record.comparator is not None:
+            texts[netlist.COMPARATOR_CELL] = netlist.comparator(record, source)
         drawing = layout.copier(record)
     except (RecordError, kit.KitError, layout.LayoutError) as error:
         _fail(str(error))

@@ -39,6 +39,30 @@ DEVICES = {
     "sg13_lv_pmos": Device("sg13_lv_pmos", "pmos", 0.15, 0.13),
 }
 
+@dataclass(frozen=True)
+class Passive:
+    name: str
+    min_w_um: float
+    min_l_um: float
+
+
+PASSIVES = {
+    "rppd": Passive("rppd", 0.5, 0.5),
+    "cap_cmim": Passive("cap_cmim", 1.14, 1.14),
+}
+
+# resistors_mod.lib and cornerRES.lib: rppd's sheet resistance by passives corner, the width that the model
+# adds twice (weff and xw), the end resistance over the width, and the temperature coefficients from 27 C
+RPPD_SHEET_OHM = {"typ": 260.0, "wcs": 286.0, "bcs": 234.0}
+RPPD_WIDTH_OFFSET_UM = 0.012
+RPPD_END_OHM_UM = 35.0
+RPPD_TC1, RPPD_TC2 = 170e-6, 0.4e-6
+# rppd's body capacitance to its substrate terminal, by area and by perimeter of the body and its heads
+RPPD_AREA_FF_UM2, RPPD_PERIMETER_FF_UM, RPPD_HEAD_UM = 0.09, 0.025, 0.86
+# capacitors_mod.lib at cap_typ, by area and by perimeter
+CMIM_AREA_FF_UM2, CMIM_PERIMETER_FF_UM = 1.5, 0.04
+
+
 # sg13g2_moslv_mismatch.lib: VT and current factor over the root of the area, W and L of every instance
 MISMATCH = {
     "sg13_lv_nmos": Mismatch(3.9, 0.5, 4.0, 2.0),
@@ -88,6 +112,31 @@ def device(model: str) -> Device:
     if model not in DEVICES:
         raise KitError(f"model: unknown device '{model}', known are {', '.join(DEVICES)}")
     return DEVICES[model]
+
+
+def passive(model: str) -> Passive:
+    if model not in PASSIVES:
+        raise KitError(f"model: unknown passive '{model}', known are {', '.join(PASSIVES)}")
+    return PASSIVES[model]
+
+
+def rppd_kohm(l_um: float, w_um: float, passives: str, temp_c: float) -> float:
+    """rppd's resistance in kOhm between its two ends."""
+    if passives not in RPPD_SHEET_OHM:
+        raise KitError(f"passives: unknown corner '{passives}', known are {', '.join(RPPD_SHEET_OHM)}")
+    rise = temp_c - 27.0
+    body = RPPD_SHEET_OHM[passives] * l_um / (w_um + RPPD_WIDTH_OFFSET_UM) * (1 + RPPD_TC1 * rise + RPPD_TC2 * rise ** 2)
+    return (body + 2 * RPPD_END_OHM_UM / w_um) / 1000
+
+
+def rppd_body_ff(l_um: float, w_um: float) -> float:
+    """rppd's whole body capacitance to its substrate terminal, half of it at each end."""
+    length = l_um + RPPD_HEAD_UM
+    return RPPD_AREA_FF_UM2 * length * w_um + RPPD_PERIMETER_FF_UM * 2 * (length + w_um)
+
+
+def cmim_ff(l_um: float, w_um: float) -> float:
+    return CMIM_AREA_FF_UM2 * l_um * w_um + CMIM_PERIMETER_FF_UM * 2 * (l_um + w_um)
 
 
 def mismatch(model: str) -> Mismatch:

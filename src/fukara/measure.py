@@ -310,3 +310,88 @@ def least_margin_mv(devices: dict[str, Mos], table: dict[str, dict[str, float]],
             raise MeasureError(f"device {device.name}: vds or vdss missing from the show table")
         margins.append(1000 * (abs(values["vds"]) - values["vdss"]))
     return min(margins)
+
+
+def threshold(net: list[float], output: list[float], level: float) -> float:
+    """The net input at which the output rises through `level`, from a sweep in which the net input rises.
+
+    An output that never passes the level inside the sweep, passes it more than once, or falls through it
+    (a comparator of the wrong sense) has no threshold."""
+    if len(net) != len(output):
+        raise MeasureError(f"{len(net)} inputs for {len(output)} outputs")
+    if len(net) < 2:
+        raise MeasureError("fewer than two points")
+    if not all(math.isfinite(value) for value in [*net, *output]):
+        raise MeasureError("a value is not finite")
+    for first, second in zip(net, net[1:]):
+        if second <= first:
+            raise MeasureError(f"the net input does not rise after {first:g}")
+    found = []
+    for i in range(len(net) - 1):
+        below, above = output[i] - level, output[i + 1] - level
+        if (below < 0) != (above < 0):
+            found.append(net[i] + (net[i + 1] - net[i]) * below / (below - above))
+    if not found:
+        raise MeasureError(f"the output does not pass {level:g} between {net[0]:g} and {net[-1]:g}, "
+                           f"so the threshold lies outside the sweep")
+    if len(found) > 1:
+        raise MeasureError(f"the output passes {level:g} {len(found)} times, at "
+                           f"{', '.join(f'{value:g}' for value in found)}")
+    if output[0] > level:
+        raise MeasureError(f"the output falls through {level:g} as the net input rises, at {found[0]:g}")
+    return found[0]
+
+
+def falling_slope(x: list[float], y: list[float], at: float, span: float) -> float:
+    """-dy/dx at `at`, from a straight line fitted to the points within `span` of it."""
+    if len(x) != len(y):
+        raise MeasureError(f"{len(x)} inputs for {len(y)} outputs")
+    if span <= 0:
+        raise MeasureError(f"span: must be positive, not {span:g}")
+    points = [(u, v) for u, v in zip(x, y) if abs(u - at) <= span]
+    if len(points) < 3:
+        raise MeasureError(f"{len(points)} points lie within {span:g} of {at:g}, at least 3 are needed")
+    mean_x = sum(u for u, _ in points) / len(points)
+    mean_y = sum(v for _, v in points) / len(points)
+    spread = sum((u - mean_x) ** 2 for u, _ in points)
+    if spread == 0:
+        raise MeasureError(f"the points near {at:g} share one input")
+    return -sum((u - mean_x) * (v - mean_y) for u, v in points) / spread
+
+
+def extremes(traces: dict[str, list[float]]) -> tuple[tuple[str, float], tuple[str, float]]:
+    """The lowest and the highest value over all traces, each with the name of its trace."""
+    if not traces:
+        raise MeasureError("no traces")
+    low = high = None
+    for name, values in traces.items():
+        if not values:
+            raise MeasureError(f"{name}: no values")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{name}: a value is not finite")
+        least, most = min(values), max(values)
+        if low is None or least < low[1]:
+            low = (name, least)
+        if high is None or most > high[1]:
+            high = (name, most)
+    return low, high
+
+
+def time_below(time: list[float], values: list[float], level: float, start: float, end: float) -> float:
+    """Total time between `start` and `end` during which the values lie below `level`."""
+    if len(time) != len(values):
+        raise MeasureError(f"{len(time)} times for {len(values)} values")
+    if len(time) < 2:
+        raise MeasureError("fewer than two points")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"the span {start:g} to {end:g} does not lie inside the trace")
+    total = 0.0
+    points = _span(time, values, start, end)
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        low0, low1 = v0 < level, v1 < level
+        if low0 and low1:
+            total += t1 - t0
+        elif low0 != low1:
+            share = (level - v0) / (v1 - v0)
+            total += (t1 - t0) * (share if low0 else 1 - share)
+    return total

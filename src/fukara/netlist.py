@@ -13,8 +13,9 @@ def output_net(device: str) -> str:
     return "iin" if device == "in" else ("ix" if device == "ix" else f"i{device}")
 
 
-def _device(name, drain, gate, source, group):
-    bulk = "vss" if group.model == "sg13_lv_nmos" else "vdd"
+def _device(name, drain, gate, source, group, bulk=None):
+    if bulk is None:
+        bulk = "vss" if group.model == "sg13_lv_nmos" else "vdd"
     return (f"X{name} {drain} {gate} {source} {bulk} {group.model} "
             f"w={um(group.w_um)} l={um(group.l_um)} ng={group.fingers}")
 
@@ -70,9 +71,9 @@ def copier_core(record: FolderRecord, source: str) -> str:
     return _mirror(record, core_cell(record), core_ports(record), "gate", "fast", source)
 
 
-def _units(lines, name, drain, gate, source, group):
+def _units(lines, name, drain, gate, source, group, bulk=None):
     for unit in range(1, group.units + 1):
-        lines.append(_device(f"{name}_{unit}", drain, gate, source, group))
+        lines.append(_device(f"{name}_{unit}", drain, gate, source, group, bulk))
 
 
 def stage(record: FolderRecord, source: str) -> str:
@@ -112,3 +113,39 @@ def stage(record: FolderRecord, source: str) -> str:
 def _like(cascode, device):
     """The cascode group with one unit for each unit of the device it stacks on."""
     return cascode.model_copy(update={"units": device.units})
+
+
+COMPARATOR_CELL = "comparator"
+COMPARATOR_PORTS = ["vdd", "vss", "in", "b", "bn"]
+
+
+def _inverter(lines, name, out, gate, n_group, p_group):
+    _units(lines, f"N{name}", out, gate, "vss", n_group)
+    _units(lines, f"P{name}", out, gate, "vdd", p_group)
+
+
+def comparator(record: FolderRecord, source: str) -> str:
+    """The current comparator of the record, with its node clamps."""
+    if record.comparator is None:
+        raise ValueError("the sizing record holds no comparator")
+    part = record.comparator
+    groups = part.groups
+    lines = [_header(COMPARATOR_CELL, source), f".subckt {COMPARATOR_CELL} {' '.join(COMPARATOR_PORTS)}"]
+
+    # feedback inverter and its twin
+    _inverter(lines, "first", "out1", "in", groups["inverter_n"], groups["inverter_p"])
+    lines.append(f"XRc in out1 vss rppd w={um(part.rc.w_um)} l={um(part.rc.l_um)}")
+    lines.append(f"XCc in out1 cap_cmim w={um(part.cc.w_um)} l={um(part.cc.l_um)}")
+    _inverter(lines, "second", "out2", "out1", groups["inverter_n"], groups["inverter_p"])
+
+    # outputs
+    _inverter(lines, "bn", "bn", "out2", groups["output_n"], groups["output_p"])
+    _inverter(lines, "b", "b", "bn", groups["output_n"], groups["output_p"])
+
+    # node clamps, each driven by a sense inverter; the PMOS clamp has its own well tied to the node
+    _inverter(lines, "low", "sl", "in", groups["sense_low_n"], groups["sense_low_p"])
+    _inverter(lines, "high", "sh", "in", groups["sense_high_n"], groups["sense_high_p"])
+    _units(lines, "Mup", "vdd", "sl", "in", groups["clamp_up"])
+    _units(lines, "Mdown", "vss", "sh", "in", groups["clamp_down"], bulk="in")
+    lines.append(f".ends {COMPARATOR_CELL}")
+    return "\n".join(lines) + "\n"

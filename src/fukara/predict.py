@@ -259,3 +259,80 @@ class RegulatedLoop:
     def crossover_mhz(self) -> float:
         """The crossover in MHz, as an ac bench reports it."""
         return self.crossover_mrad_s() / (2 * math.pi)
+
+
+@dataclass(frozen=True)
+class TripPoint:
+    """An inverter at its trip point, where its input and output voltages are equal."""
+    trip_v: float
+    current_ua: float
+    gm_us: float
+    gds_us: float
+    n_gm_id: float
+    p_gm_id: float
+
+
+def inverter_trip(n_table, p_table, n_group: DeviceGroup, p_group: DeviceGroup, vdd: float) -> TripPoint:
+    """The trip point of an inverter from the tables of its NMOS and PMOS, with each device's bulk at its
+    source. Both devices then see a VDS equal to their VGS."""
+    _positive("vdd", vdd)
+    low = max(n_table.vds[0], vdd - p_table.vds[-1], n_table.vgs[0], vdd - p_table.vgs[-1])
+    high = min(n_table.vds[-1], vdd - p_table.vds[0], n_table.vgs[-1], vdd - p_table.vgs[0])
+    if not low < high:
+        raise PredictError(f"vdd: {vdd:g} V leaves no trip point inside the tables' voltage ranges")
+
+    def points(v):
+        return (n_table.at_vgs(n_group.l_um, v, v), p_table.at_vgs(p_group.l_um, vdd - v, vdd - v))
+
+    def excess(v):
+        n, p = points(v)
+        return n.id_per_w_ua_um * n_group.total_w_um - p.id_per_w_ua_um * p_group.total_w_um
+
+    if excess(low) >= 0 or excess(high) <= 0:
+        raise PredictError(f"the inverter of {n_group.total_w_um:g}/{n_group.l_um:g} um and "
+                           f"{p_group.total_w_um:g}/{p_group.l_um:g} um trips outside {low:g} to {high:g} V, "
+                           f"the tables' range at vdd {vdd:g} V")
+    for _ in range(BISECTION_STEPS):
+        middle = (low + high) / 2
+        if excess(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    trip = (low + high) / 2
+    n, p = points(trip)
+    current = n.id_per_w_ua_um * n_group.total_w_um
+    return TripPoint(trip, current, current * (n.gm_id_per_v + p.gm_id_per_v),
+                     current * (n.gds_id_per_v + p.gds_id_per_v), n.gm_id_per_v, p.gm_id_per_v)
+
+
+def transimpedance_kohm(rc_kohm: float, gm_us: float, gds_us: float) -> float:
+    """Zt = (RC - 1/gm) gm ro / (1 + gm ro) of an inverter with RC from its output to its input, in kOhm.
+    Zt is negative where gm RC is below 1."""
+    _positive("rc_kohm", rc_kohm)
+    _positive("gm_us", gm_us)
+    _positive("gds_us", gds_us)
+    gain = gm_us / gds_us
+    return (rc_kohm - 1000 / gm_us) * gain / (1 + gain)
+
+
+def trip_sigma_mv(point: TripPoint, n_group: DeviceGroup, p_group: DeviceGroup) -> float:
+    """Sigma of one inverter's trip point: the current mismatch of its two devices over their joint gm."""
+    share = math.hypot(device_sigma_pct(n_group, point.n_gm_id), device_sigma_pct(p_group, point.p_gm_id)) / 100
+    return 1000 * point.current_ua * share / point.gm_us
+
+
+def threshold_sigma_ua(trip_sigma: float, zt_kohm: float) -> float:
+    """Sigma of the comparator's threshold: the difference of two inverters' trip points over Zt."""
+    _positive("trip_sigma", trip_sigma)
+    if not zt_kohm > 0:
+        raise PredictError(f"zt_kohm: {zt_kohm:g} kOhm, the comparator has no threshold unless Zt is positive "
+                           f"(gm RC above 1)")
+    return math.sqrt(2) * trip_sigma / zt_kohm
+
+
+def decision_delay_ns(current_ua: float, cap_ff: float, swing_v: float) -> float:
+    """Time for the first inverter's output node to slew `swing_v` at the inverter's trip current."""
+    _positive("current_ua", current_ua)
+    _positive("cap_ff", cap_ff)
+    _positive("swing_v", swing_v)
+    return cap_ff * swing_v / current_ua

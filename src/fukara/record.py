@@ -128,6 +128,72 @@ class RegulatedStage(Strict):
         return self
 
 
+class Passive(Strict):
+    model: str
+    w_um: float = Field(gt=0)
+    l_um: float = Field(gt=0)
+
+    @model_validator(mode="after")
+    def kit_minimum(self):
+        passive = kit.passive(self.model)
+        faults = []
+        if self.w_um < passive.min_w_um:
+            faults.append((("w_um",), f"{self.w_um:g} um is below the kit's minimum of {passive.min_w_um} um"))
+        if self.l_um < passive.min_l_um:
+            faults.append((("l_um",), f"{self.l_um:g} um is below the kit's minimum of {passive.min_l_um} um"))
+        if faults:
+            raise Faults(faults)
+        return self
+
+
+class Resistor(Passive):
+    model: Literal["rppd"]
+
+
+class Capacitor(Passive):
+    model: Literal["cap_cmim"]
+
+
+COMPARATOR_GROUPS = {
+    "inverter_n": "sg13_lv_nmos", "inverter_p": "sg13_lv_pmos", "output_n": "sg13_lv_nmos",
+    "output_p": "sg13_lv_pmos", "sense_low_n": "sg13_lv_nmos", "sense_low_p": "sg13_lv_pmos",
+    "sense_high_n": "sg13_lv_nmos", "sense_high_p": "sg13_lv_pmos", "clamp_up": "sg13_lv_nmos",
+    "clamp_down": "sg13_lv_pmos",
+}
+
+
+class Comparator(Strict):
+    """The current comparator: a feedback inverter with RC and CC, a second inverter of the same size, two
+    output inverters, and node clamps driven by two sense inverters with trip points either side."""
+    topology: Literal["sense clamp"]
+    groups: dict[str, DeviceGroup]
+    rc: Resistor
+    cc: Capacitor
+
+    @model_validator(mode="wrap")
+    @classmethod
+    def parts(cls, data, handler):
+        # the groups are checked beside any other fault, so that one record reports them together
+        part, faults = _validated(handler, data)
+        groups = part.groups if part is not None else (data.get("groups") if isinstance(data, dict) else None)
+        if not isinstance(groups, dict):
+            raise Faults(faults)
+        failed = {path[:2] for path, _ in faults}
+        for name, model in COMPARATOR_GROUPS.items():
+            group = groups.get(name)
+            found = group.get("model") if isinstance(group, dict) else getattr(group, "model", None)
+            if name not in groups:
+                faults.append((("groups", name), "missing, the comparator needs it"))
+            elif ("groups", name) not in failed and found != model:
+                faults.append((("groups", name, "model"), f"must be {model}, not {found}"))
+        for name in groups:
+            if name not in COMPARATOR_GROUPS:
+                faults.append((("groups", name), "not a group of the comparator"))
+        if faults:
+            raise Faults(faults)
+        return part
+
+
 class FolderRecord(Strict):
     kit: str
     block: Literal["folder"]
@@ -138,6 +204,7 @@ class FolderRecord(Strict):
     regulated_input: bool
     groups: dict[str, DeviceGroup]
     stage: RegulatedStage | None = None
+    comparator: Comparator | None = None
     targets: dict[str, float]
     predicted: dict[str, float]
     made: Made
@@ -243,7 +310,7 @@ def write_atomic(path: str | Path, text: str) -> None:
         raise
 
 
-SUFFIX_UNITS = {"mv": "mV", "ff": "fF", "ns": "ns", "ua": "uA", "pct": "%"}
+SUFFIX_UNITS = {"mv": "mV", "ff": "fF", "ns": "ns", "ua": "uA", "pct": "%", "kohm": "kOhm"}
 
 
 def unit_of(name: str) -> str:

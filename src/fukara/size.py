@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fukara import chars, kit, predict
-from fukara.record import STAGE_GROUPS, DeviceGroup, FolderRecord, Made, parse
+from fukara.record import COMPARATOR_GROUPS, STAGE_GROUPS, DeviceGroup, FolderRecord, Made, parse
 
 DEVICE = "sg13_lv_pmos"
 # the copier is judged at the ss corner for headroom and settling, and at tt for mismatch
@@ -58,6 +58,26 @@ STAGE_SIZING = {
     "pullup_cascode": (0.5, 11.75),
 }
 STAGE_WIDTH_STEP_UM = 0.05
+
+# the comparator as chosen by the comparator study: the feedback inverter's current at its trip point at ss,
+# reached by widening its devices at fixed L, and the breakpoint budget's comparator line, which sets RC
+COMPARATOR_CURRENT_UA = 1.6
+COMPARATOR_SIGMA_BUDGET_UA = 0.028
+# gm RC at the corner of lowest gm, since Zt passes through zero where gm RC = 1
+COMPARATOR_GM_RC = 3.0
+# the feedback inverter's shape, whose widths scale together, and the fixed parts: sense inverters with trip
+# points either side of it, clamps, output inverters (W, L in um)
+COMPARATOR_SHAPE = {"inverter_n": (0.15, 2.0), "inverter_p": (0.5, 1.0)}
+COMPARATOR_FIXED = {
+    "output_n": (0.15, 0.5), "output_p": (0.3, 0.5),
+    "sense_low_n": (0.15, 2.0), "sense_low_p": (0.5, 2.0),
+    "sense_high_n": (0.15, 2.0), "sense_high_p": (1.0, 1.0),
+    "clamp_up": (2.0, 0.13), "clamp_down": (4.0, 0.13),
+}
+RPPD_W_UM = 0.5
+RPPD_STEP_UM = 1.0
+CMIM_SIDE_UM = 1.14
+FINE_STEP_UM = 0.01
 
 
 class SizeError(ValueError):
@@ -117,6 +137,7 @@ def _load_table(folder: Path, device: str, section: str, user: str) -> chars.Tab
 def load_tables(folder: Path) -> dict[str, chars.Table]:
     tables = {section: _load_table(folder, DEVICE, section, "the copier") for section in NEEDED}
     tables["nmos_ss"] = _load_table(folder, *STAGE_TABLES, "the regulated input")
+    tables["nmos_tt"] = _load_table(folder, "sg13_lv_nmos", "mos_tt", "the comparator")
     return tables
 
 
@@ -329,6 +350,68 @@ def stage_record(request: Request, tables: dict[str, chars.Table]) -> dict:
     return {"topology": "diode sense", "bias_ua": STAGE_BIAS_UA, "gain_k": STAGE_GAIN_K, "groups": groups}
 
 
+def _group(model: str, w_um: float, l_um: float) -> DeviceGroup:
+    return DeviceGroup(model=model, w_um=w_um, l_um=l_um, fingers=1, units=1)
+
+
+def _trip(tables: dict[str, chars.Table], section: str, groups: dict[str, DeviceGroup], prefix: str,
+          vdd: float) -> predict.TripPoint:
+    return predict.inverter_trip(tables[f"nmos_{section}"], tables[f"mos_{section}"], groups[f"{prefix}_n"],
+                                 groups[f"{prefix}_p"], vdd)
+
+
+def comparator_inverters(tables: dict[str, chars.Table], vdd_ss: float, current_ua: float) -> dict[str, DeviceGroup]:
+    """The feedback inverter of COMPARATOR_SHAPE widened at fixed L to carry current_ua at its trip point at ss."""
+    shape = {name: _group(COMPARATOR_GROUPS[name], *size) for name, size in COMPARATOR_SHAPE.items()}
+    unit = _trip(tables, "ss", shape, "inverter", vdd_ss).current_ua
+    scale = current_ua / unit
+    groups = {}
+    for name, group in shape.items():
+        width = round(round(group.w_um * scale / FINE_STEP_UM) * FINE_STEP_UM, 3)
+        if width < group.w_um:
+            raise SizeError(f"comparator current: {current_ua:g} uA is below the {unit:.3g} uA of the "
+                            f"narrowest inverter at ss")
+        groups[name] = _group(group.model, width, group.l_um)
+    return groups
+
+
+def comparator_rc_um(tables: dict[str, chars.Table], request: Request, groups: dict[str, DeviceGroup],
+                     sigma_budget_ua: float) -> float:
+    """The shortest rppd on RPPD_STEP_UM that holds gm RC at ss and the threshold sigma at tt and the
+    mismatch rows' supply."""
+    ss, tt = kit.CORNERS["ss"], kit.CORNERS["tt"]
+    hot = _trip(tables, "ss", groups, "inverter", request.ss_supply_v)
+    cold = _trip(tables, "tt", groups, "inverter", request.ss_supply_v)
+    trip_sigma = predict.trip_sigma_mv(cold, groups["inverter_n"], groups["inverter_p"])
+    per_um_ss = kit.rppd_kohm(1.0, RPPD_W_UM, ss.passives, ss.temp) - kit.rppd_kohm(0.0, RPPD_W_UM, ss.passives, ss.temp)
+    length = math.ceil(COMPARATOR_GM_RC * 1000 / hot.gm_us / per_um_ss / RPPD_STEP_UM) * RPPD_STEP_UM
+    for _ in range(100000):
+        zt = predict.transimpedance_kohm(kit.rppd_kohm(length, RPPD_W_UM, tt.passives, tt.temp), cold.gm_us,
+                                         cold.gds_us)
+        if zt > 0 and predict.threshold_sigma_ua(trip_sigma, zt) <= sigma_budget_ua:
+            return length
+        length += RPPD_STEP_UM
+    raise SizeError(f"comparator: no rppd up to {length:g} um holds the threshold sigma within "
+                    f"{sigma_budget_ua:g} uA")
+
+
+def comparator_record(request: Request, tables: dict[str, chars.Table], current_ua: float = COMPARATOR_CURRENT_UA,
+                      sigma_budget_ua: float = COMPARATOR_SIGMA_BUDGET_UA, rc_l_um: float | None = None,
+                      sense_scale: float = 1.0) -> dict:
+    """The comparator's groups, RC and CC. The study passes other currents, RC lengths and sense inverter
+    widths for its trade."""
+    groups = comparator_inverters(tables, request.ss_supply_v, current_ua)
+    for name, (w_um, l_um) in COMPARATOR_FIXED.items():
+        if name.startswith("sense"):
+            w_um = round(w_um * sense_scale, 3)
+        groups[name] = _group(COMPARATOR_GROUPS[name], w_um, l_um)
+    if rc_l_um is None:
+        rc_l_um = comparator_rc_um(tables, request, groups, sigma_budget_ua)
+    return {"topology": "sense clamp", "groups": {name: group.model_dump() for name, group in groups.items()},
+            "rc": {"model": "rppd", "w_um": RPPD_W_UM, "l_um": rc_l_um},
+            "cc": {"model": "cap_cmim", "w_um": CMIM_SIDE_UM, "l_um": CMIM_SIDE_UM}}
+
+
 def _round(value: float) -> float:
     return float(f"{value:.{DIGITS}g}")
 
@@ -370,7 +453,46 @@ def predictions(request: Request, record: FolderRecord, tables: dict[str, chars.
             branch = predict.copier_branch(record, tt, current + request.keep_alive_ua, request.vdd, out_v,
                                            copier_vsd_mv / 1000)
             figures[f"{name}_err_{tag}_tt_ua"] = predict.copy_error_ua(branch)
+    if record.comparator is not None:
+        figures.update(comparator_predictions(request, record, tables))
     return {name: _round(value) for name, value in figures.items()}
+
+
+def out1_cap_ff(tables: dict[str, chars.Table], section: str, groups: dict[str, DeviceGroup],
+                point: predict.TripPoint, vdd: float, rc, cc) -> float:
+    """The first inverter's output node at its trip point: half the rppd body, CC at cap_typ and the second
+    inverter's gate. The first inverter's own drain capacitance is left out, since the tables do not hold it."""
+    n, p = groups["inverter_n"], groups["inverter_p"]
+    trip, rest = point.trip_v, vdd - point.trip_v
+    gate = (tables[f"nmos_{section}"].at_vgs(n.l_um, trip, trip).cgg_per_w_ff_um * n.total_w_um
+            + tables[f"mos_{section}"].at_vgs(p.l_um, rest, rest).cgg_per_w_ff_um * p.total_w_um)
+    return kit.rppd_body_ff(rc.l_um, rc.w_um) / 2 + kit.cmim_ff(cc.l_um, cc.w_um) + gate
+
+
+def comparator_predictions(request: Request, record: FolderRecord, tables: dict[str, chars.Table]) -> dict[str, float]:
+    part = record.comparator
+    groups, rc = part.groups, part.rc
+    ss, tt = kit.CORNERS["ss"], kit.CORNERS["tt"]
+    hot = _trip(tables, "ss", groups, "inverter", request.ss_supply_v)
+    typical = _trip(tables, "tt", groups, "inverter", request.vdd)
+    cold = _trip(tables, "tt", groups, "inverter", request.ss_supply_v)
+    rc_ss = kit.rppd_kohm(rc.l_um, rc.w_um, ss.passives, ss.temp)
+    rc_tt = kit.rppd_kohm(rc.l_um, rc.w_um, tt.passives, tt.temp)
+    zt_cold = predict.transimpedance_kohm(rc_tt, cold.gm_us, cold.gds_us)
+    trip_sigma = predict.trip_sigma_mv(cold, groups["inverter_n"], groups["inverter_p"])
+    # the output starts near vdd with the node at its lower clamp, and the decision waits for it to reach the trip
+    cap = out1_cap_ff(tables, "ss", groups, hot, request.ss_supply_v, rc, part.cc)
+    return {
+        "comparator_trip_ss_mv": 1000 * hot.trip_v,
+        "comparator_current_ss_ua": hot.current_ua,
+        "comparator_zt_ss_kohm": predict.transimpedance_kohm(rc_ss, hot.gm_us, hot.gds_us),
+        "comparator_zt_tt_kohm": predict.transimpedance_kohm(rc_tt, typical.gm_us, typical.gds_us),
+        "comparator_zt_mismatch_kohm": zt_cold,
+        "comparator_trip_sigma_mv": trip_sigma,
+        "comparator_threshold_sigma_ua": predict.threshold_sigma_ua(trip_sigma, zt_cold),
+        "comparator_out1_cap_ss_ff": cap,
+        "comparator_delay_ss_ns": predict.decision_delay_ns(hot.current_ua, cap, request.ss_supply_v - hot.trip_v),
+    }
 
 
 def folder(request: Request, table_folder: Path, command: str) -> FolderRecord:
@@ -389,6 +511,7 @@ def folder(request: Request, table_folder: Path, command: str) -> FolderRecord:
         "regulated_input": False,
         "groups": {"copier": copier.group.model_dump(), "copier_cascode": cascode.group.model_dump()},
         "stage": stage_record(request, tables),
+        "comparator": comparator_record(request, tables),
         "targets": {
             "copier_current_ua": request.full_scale_ua,
             "breakpoint_current_ua": request.breakpoint_ua,
