@@ -125,7 +125,8 @@ def rppd_kohm(l_um: float, w_um: float, passives: str, temp_c: float) -> float:
     if passives not in RPPD_SHEET_OHM:
         raise KitError(f"passives: unknown corner '{passives}', known are {', '.join(RPPD_SHEET_OHM)}")
     rise = temp_c - 27.0
-    body = RPPD_SHEET_OHM[passives] * l_um / (w_um + RPPD_WIDTH_OFFSET_UM) * (1 + RPPD_TC1 * rise + RPPD_TC2 * rise ** 2)
+    heat = 1 + RPPD_TC1 * rise + RPPD_TC2 * rise ** 2
+    body = RPPD_SHEET_OHM[passives] * l_um / (w_um + RPPD_WIDTH_OFFSET_UM) * heat
     return (body + 2 * RPPD_END_OHM_UM / w_um) / 1000
 
 

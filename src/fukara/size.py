@@ -381,13 +381,14 @@ def comparator_rc_um(tables: dict[str, chars.Table], request: Request, groups: d
     mismatch rows' supply."""
     ss, tt = kit.CORNERS["ss"], kit.CORNERS["tt"]
     hot = _trip(tables, "ss", groups, "inverter", request.ss_supply_v)
-    cold = _trip(tables, "tt", groups, "inverter", request.ss_supply_v)
-    trip_sigma = predict.trip_sigma_mv(cold, groups["inverter_n"], groups["inverter_p"])
-    per_um_ss = kit.rppd_kohm(1.0, RPPD_W_UM, ss.passives, ss.temp) - kit.rppd_kohm(0.0, RPPD_W_UM, ss.passives, ss.temp)
+    low_supply = _trip(tables, "tt", groups, "inverter", request.ss_supply_v)
+    trip_sigma = predict.trip_sigma_mv(low_supply, groups["inverter_n"], groups["inverter_p"])
+    per_um_ss = (kit.rppd_kohm(1.0, RPPD_W_UM, ss.passives, ss.temp)
+                 - kit.rppd_kohm(0.0, RPPD_W_UM, ss.passives, ss.temp))
     length = math.ceil(COMPARATOR_GM_RC * 1000 / hot.gm_us / per_um_ss / RPPD_STEP_UM) * RPPD_STEP_UM
     for _ in range(100000):
-        zt = predict.transimpedance_kohm(kit.rppd_kohm(length, RPPD_W_UM, tt.passives, tt.temp), cold.gm_us,
-                                         cold.gds_us)
+        rc_tt = kit.rppd_kohm(length, RPPD_W_UM, tt.passives, tt.temp)
+        zt = predict.transimpedance_kohm(rc_tt, low_supply.gm_us, low_supply.gds_us)
         if zt > 0 and predict.threshold_sigma_ua(trip_sigma, zt) <= sigma_budget_ua:
             return length
         length += RPPD_STEP_UM
@@ -475,21 +476,21 @@ def comparator_predictions(request: Request, record: FolderRecord, tables: dict[
     ss, tt = kit.CORNERS["ss"], kit.CORNERS["tt"]
     hot = _trip(tables, "ss", groups, "inverter", request.ss_supply_v)
     typical = _trip(tables, "tt", groups, "inverter", request.vdd)
-    cold = _trip(tables, "tt", groups, "inverter", request.ss_supply_v)
+    low_supply = _trip(tables, "tt", groups, "inverter", request.ss_supply_v)
     rc_ss = kit.rppd_kohm(rc.l_um, rc.w_um, ss.passives, ss.temp)
     rc_tt = kit.rppd_kohm(rc.l_um, rc.w_um, tt.passives, tt.temp)
-    zt_cold = predict.transimpedance_kohm(rc_tt, cold.gm_us, cold.gds_us)
-    trip_sigma = predict.trip_sigma_mv(cold, groups["inverter_n"], groups["inverter_p"])
-    # the output starts near vdd with the node at its lower clamp, and the decision waits for it to reach the trip
+    zt_low_supply = predict.transimpedance_kohm(rc_tt, low_supply.gm_us, low_supply.gds_us)
+    trip_sigma = predict.trip_sigma_mv(low_supply, groups["inverter_n"], groups["inverter_p"])
+    # the estimate slews out1 from vdd down to the trip point
     cap = out1_cap_ff(tables, "ss", groups, hot, request.ss_supply_v, rc, part.cc)
     return {
         "comparator_trip_ss_mv": 1000 * hot.trip_v,
         "comparator_current_ss_ua": hot.current_ua,
         "comparator_zt_ss_kohm": predict.transimpedance_kohm(rc_ss, hot.gm_us, hot.gds_us),
         "comparator_zt_tt_kohm": predict.transimpedance_kohm(rc_tt, typical.gm_us, typical.gds_us),
-        "comparator_zt_mismatch_kohm": zt_cold,
+        "comparator_zt_mismatch_kohm": zt_low_supply,
         "comparator_trip_sigma_mv": trip_sigma,
-        "comparator_threshold_sigma_ua": predict.threshold_sigma_ua(trip_sigma, zt_cold),
+        "comparator_threshold_sigma_ua": predict.threshold_sigma_ua(trip_sigma, zt_low_supply),
         "comparator_out1_cap_ss_ff": cap,
         "comparator_delay_ss_ns": predict.decision_delay_ns(hot.current_ua, cap, request.ss_supply_v - hot.trip_v),
     }
