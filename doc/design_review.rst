@@ -9,13 +9,14 @@ to are in doc/folder.rst. Where a cover is still to come, the last column
 names the step in which it will land by its short title, set in italics, as
 doc/folder.rst lists it in the section Order of work.
 
-In this release only the copier cell copier4 is built. It comes with the
+In this release only the copier cell copier4 is drawn. It comes with the
 device tables of fukara chars (doc/chars.rst), its sizing record from fukara
 size folder, a netlist writer, a layout generator, signoff DRC, LVS and
 extraction of copier4, and the copier cell bench, which signoff runs on the
 extracted copier4 at every corner and over 40 mismatch samples (doc/copier.rst,
-section Cell bench). The figures named below come from the signoff run of
-commit 282302e.
+section Cell bench). The comparator exists as a sizing and a netlist, studied
+on the schematic (doc/comparator.rst). The copier's figures named below come
+from the signoff run of commit 282302e, and the comparator's from its study.
 
 Findings of the design review
 -----------------------------
@@ -40,10 +41,15 @@ Findings of the design review
        the feedback inverter and beside it. The comparator threshold enters the
        breakpoint budget, CC is a few fF chosen for damping, and node recovery
        enters the settling budget.
-     - Not covered yet. Step *comparator on the schematic*, with the
-       comparator cell bench of threshold and Zt at every corner and over 40
-       samples against the prediction, then step *mismatch rows and faults*
-       for rows 3 and 4.
+     - On the schematic. The comparator study (doc/comparator.rst) sweeps
+       the net current 2 uA either side of each tap in 1 nA steps at every
+       corner, at ss and -40 C and at ff and 1.2 V, with Zt between
+       139.4 kOhm and 153.7 kOhm and gm RC of 4.22 at ss, and gives a
+       threshold sigma of 0.0241 uA over 40 samples at tt and 1.08 V against
+       the predicted 0.0279 uA (make study-comparator at commit cb89272).
+       tests/test_comparator.py compares Zt and the threshold sigma with the
+       comparator on its own on every run. Rows 3 and 4 of the folder wait
+       for step *mismatch rows and faults*.
    * - R2
      - high
      - At ss the copier gm is about three quarters of its 27 C value, and the
@@ -256,9 +262,11 @@ column, and lands in the step named there.
      - Each comparator node is clamped so that its tap stays saturated over
        the whole input range. The recovery of the scaler gate line is part of
        the row-5 settling budget and of the cell bench of scaler4.
-     - Not built yet. Kept open by folder4:spec:scaler_gate_recovery, in
-       step *scaler4 and bias*, and by the comparator's node window, in step
-       *comparator on the schematic*.
+     - Partly. The comparator study holds every tap saturated at DC at every
+       corner, with 29 mV least margin at ss and -40 C at zero input, on taps
+       that stand in for scaler4 (make study-comparator at commit cb89272).
+       The gate line's recovery is kept open by
+       folder4:spec:scaler_gate_recovery, in step *scaler4 and bias*.
    * - S3
      - medium
      - The regulated input loop includes the high-impedance iin node, which
@@ -355,10 +363,15 @@ the part of R15 that concerns the passive copier touch what is built.
        biased from the bias cell, never from the first inverter. A PMOS clamp
        to vss sits in its own NWell tied to its source, and the clamp drive is
        in the supply table.
-     - Not covered yet. Step *comparator on the schematic*, with the
-       comparator cell bench's node window at every corner and at ss at
-       -40 C, proven on the schematic before layout
-       (fukara:bench_comparator).
+     - On the schematic. Sense inverters drive the clamps, and the PMOS
+       clamp sits in a well tied to the node. The comparator study holds the
+       nodes between 432 mV and 724 mV over 0 to 20 uA at every corner, at ss
+       and -40 C and at ff and 1.2 V, with every tap and copy cascode
+       saturated (least margins 29 mV and 38 mV). Clamps biased from fixed
+       voltages lost the window and the threshold. During the full-scale step
+       at ss copy 3's cascode still leaves saturation for 2.91 ns
+       (fukara:comparator_step_window). The drawn comparator follows in step
+       *comparator and steer drawn*.
    * - R17
      - medium
      - With a 10 uA input the ideal output is 2 uA, exactly IF / 2, so a dead
@@ -383,10 +396,13 @@ the part of R15 that concerns the passive copier touch what is built.
        first inverter's current, RC and the clamps are sized together with
        rows 1, 3 and 5, and if no split closes them, row 5 is the recorded
        row at risk.
-     - Not covered yet. Step *comparator on the schematic*, with the
-       comparator study's decision time at ss with the copier's edge and the
-       real node capacitance, then step *step and sine benches* for row 5 on
-       the extracted folder.
+     - On the schematic. With the regulated copier's edge at ss, comparator 3
+       decides 6.58 ns after copy 3 crosses its tap, which happens 7.77 ns
+       after the input's edge (make study-comparator at commit cb89272,
+       without a wiring allowance). The trade table of doc/comparator.rst
+       weighs current, RC and the clamps' drive against rows 1 and 3. Row 5
+       follows in step *row 5 on the schematic* and on the extracted folder
+       in step *step and sine benches*.
    * - R19
      - medium
      - At tt and 1.08 V with inverters of 0.15/2 um and 0.5/1 um and 200 kOhm
@@ -395,9 +411,11 @@ the part of R15 that concerns the passive copier touch what is built.
        gm RC at ss is 2.24 against 3.
      - The budget takes 5.7 mV and Zt from the first inverter's gm at tt and
        1.08 V, which puts RC near 270 kOhm (0.027 uA), traded against R18.
-     - Not covered yet. Step *comparator on the schematic*, with the
-       comparator study's threshold sigma over 40 samples and Zt at every
-       corner against the prediction (fukara:predict_comparator).
+     - On the schematic. fukara size sets RC from the threshold sigma at tt
+       and 1.08 V, 351 um of rppd (178 kOhm at tt), for a predicted
+       0.0279 uA. The comparator study's 40 samples give 0.0241 uA (make
+       study-comparator at commit cb89272), and Zt lies within 1 % of the
+       prediction at ss and at tt.
    * - R20
      - medium
      - A fault that must fail a spec row reruns that row, so three faults

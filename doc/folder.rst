@@ -436,7 +436,10 @@ against row 3.
 zero input the clamps supply the taps' 24 uA, but the copier then carries only
 Ika.
 Outside runs measured about 17 uA for three of today's comparators at 20 uA of
-input and as much as 23 uA at other inputs (R22, R23). Any lever that spends
+input and as much as 23 uA at other inputs (R22, R23). The comparator study
+(doc/comparator.rst) measures 21.1 uA for three comparators of the chosen
+point at 20 uA of input and 37.1 uA at most over the input range, and 17.4 uA
+for its slower point of least current. Any lever that spends
 current on row 5 is paid from the 2 uA of margin, and the row-5 study reports,
 for every point of its trade, the peak supply current over the sweep at ff and
 1.2 V (R23). Halving Ika to 1 uA frees 5 uA but slows the falling step.
