@@ -129,6 +129,13 @@ def test_faults_of_the_comparator_are_reported_together(record_data):
         assert field in message
 
 
+def test_wrong_model_is_reported_beside_a_narrow_width(record_data):
+    group = comparator(record_data)["groups"]["output_n"]
+    group["model"], group["w_um"] = "sg13_lv_pmos", 0.01
+    message = refusal(record_data)
+    assert "comparator.groups.output_n.w_um:" in message and "comparator.groups.output_n.model:" in message
+
+
 def test_committed_comparator_loads(committed):
     part = committed.comparator
     assert part is not None and part.topology == "sense clamp"

@@ -178,13 +178,14 @@ class Comparator(Strict):
         groups = part.groups if part is not None else (data.get("groups") if isinstance(data, dict) else None)
         if not isinstance(groups, dict):
             raise Faults(faults)
-        failed = {path[:2] for path, _ in faults}
+        # a group whose model already failed is not checked again
+        failed = {path[:3] for path, _ in faults}
         for name, model in COMPARATOR_GROUPS.items():
             group = groups.get(name)
             found = group.get("model") if isinstance(group, dict) else getattr(group, "model", None)
             if name not in groups:
                 faults.append((("groups", name), "missing, the comparator needs it"))
-            elif ("groups", name) not in failed and found != model:
+            elif not {("groups", name), ("groups", name, "model")} & failed and found != model:
                 faults.append((("groups", name, "model"), f"must be {model}, not {found}"))
         for name in groups:
             if name not in COMPARATOR_GROUPS:
