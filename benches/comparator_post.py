@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import statistics
 import sys
 from pathlib import Path
 
@@ -92,9 +93,7 @@ def match_figures(folder: Path, vdd: float, samples: int) -> dict[str, float]:
         (_, low), (_, high) = measure.extremes({f"n{k}": window.columns[k - 1] for k in COMPARATORS})
         lows.append(low)
         highs.append(high)
-    mean = sum(thresholds) / samples
-    sigma = (sum((value - mean) ** 2 for value in thresholds) / (samples - 1)) ** 0.5
-    return {"threshold3_mean_ua": mean, "threshold3_sigma_ua": sigma,
+    return {"threshold3_mean_ua": statistics.mean(thresholds), "threshold3_sigma_ua": statistics.stdev(thresholds),
             "match_node_low_mv": 1000 * min(lows), "match_node_high_mv": 1000 * max(highs)}
 
 
