@@ -1,5 +1,6 @@
 import signal
 import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -171,14 +172,25 @@ def test_chars_refusals_write_nothing(tmp_path, arguments, name):
     assert not list(build.rglob("chars.txt"))
 
 
+def default_interrupt():
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
+def ignored_interrupt():
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+
 def test_interrupt_keeps_earlier_tables(tmp_path):
     out, build = tmp_path / "out", tmp_path / "build"
     out.mkdir()
     earlier = {name: f"earlier {name}\n".encode() for name in COMMITTED}
     for name, data in earlier.items():
         (out / name).write_bytes(data)
+    # a child inherits an ignored SIGINT, as under a background shell, and python then never raises
+    # KeyboardInterrupt, so the command is started as an interactive shell would start it
     process = subprocess.Popen([str(FUKARA), "chars", "--jobs", "1", "--out", str(out), "--build", str(build)],
-                               cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                               cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                               preexec_fn=default_interrupt)
     first = build / "sg13_lv_nmos.mos_tt" / "deck.sp"
     for _ in range(1200):
         if first.exists() or process.poll() is not None:
@@ -192,6 +204,17 @@ def test_interrupt_keeps_earlier_tables(tmp_path):
     assert {path.name: path.read_bytes() for path in out.iterdir()} == earlier
     # queued runs are cancelled, so only the first run folder exists
     assert [path.name for path in build.iterdir()] == ["sg13_lv_nmos.mos_tt"]
+
+
+def test_interrupt_test_under_a_parent_that_ignores_interrupts(tmp_path):
+    probe = subprocess.run([sys.executable, "-c", "import signal; print(signal.getsignal(signal.SIGINT).name)"],
+                           capture_output=True, text=True, preexec_fn=ignored_interrupt)
+    assert probe.stdout.strip() == "SIG_IGN", probe.stdout + probe.stderr
+    result = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
+                             "--basetemp", str(tmp_path / "inner"),
+                             f"{Path(__file__).resolve()}::test_interrupt_keeps_earlier_tables"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600, preexec_fn=ignored_interrupt)
+    assert result.returncode == 0, result.stdout + result.stderr
 
 
 def test_failed_run_keeps_earlier_tables(tmp_path, monkeypatch):
