@@ -127,26 +127,59 @@ def replace_field(lines, number, field, text):
     lines[number - 1] = " ".join(fields)
 
 
-@pytest.mark.parametrize("damage, line", [
-    (lambda lines: replace_field(lines, 100, 4, "x"), 100),
-    (lambda lines: replace_field(lines, 400, 7, "nan"), 400),
-    (lambda lines: replace_field(lines, 450, 3, "0"), 450),
-    (lambda lines: lines.__setitem__(199, " ".join(lines[199].split()[:-1])), 200),
-    (lambda lines: lines.__setitem__(300, lines[299]), 301),
-    (lambda lines: lines.__setitem__(600, ""), 601),
-    (lambda lines: lines.__setitem__(0, "# some other file"), 1),
-    (lambda lines: lines.__setitem__(1, lines[1].replace("vds_v vgs_v", "vgs_v vds_v")), 2),
-    (lambda lines: lines.__delitem__(slice(None)), None),
-    (lambda lines: lines.__delitem__(499), None),
+GRID_REFUSAL = "the points do not fill a grid of L, VDS and VGS with two values or more each"
+
+
+@pytest.mark.parametrize("damage, line, reason", [
+    (lambda lines: replace_field(lines, 100, 4, "x"), 100, "a field is not a number"),
+    (lambda lines: replace_field(lines, 400, 7, "nan"), 400, "a field is not finite"),
+    (lambda lines: replace_field(lines, 450, 3, "0"), 450, "id_per_w_ua_um is not positive"),
+    (lambda lines: replace_field(lines, 451, 3, "-2e-05"), 451, "id_per_w_ua_um is not positive"),
+    (lambda lines: lines.__setitem__(199, " ".join(lines[199].split()[:-1])), 200, "7 fields where 8 were expected"),
+    (lambda lines: lines.__setitem__(300, lines[299]), 301, "the point L 0.13 um, VDS 0.3 V, VGS 0.55 V is repeated"),
+    (lambda lines: lines.__setitem__(600, ""), 601, "0 fields where 8 were expected"),
+    (lambda lines: lines.__setitem__(0, "# some other file"), 1, "not a table of fukara chars"),
+    (lambda lines: lines.__setitem__(1, lines[1].replace("vds_v vgs_v", "vgs_v vds_v")), 2,
+     f"the columns are not {' '.join(chars.COLUMNS)}"),
+    (lambda lines: lines.__delitem__(slice(None)), 1, "not a table of fukara chars"),
+    (lambda lines: lines.__delitem__(499), None, GRID_REFUSAL),
 ])
-def test_damaged_table_is_refused(tmp_path, damage, line):
+def test_damaged_table_is_refused(tmp_path, damage, line, reason):
     path = tmp_path / "sg13_lv_pmos.mos_tt.txt"
     lines = (TABLES / path.name).read_text().splitlines()
     damage(lines)
     path.write_text("".join(f"{text}\n" for text in lines))
     with pytest.raises(chars.CharsError) as error:
         chars.load(path)
-    assert (f"{path}:{line}:" if line else str(path)) in str(error.value)
+    assert str(error.value) == (f"{path}:{line}: {reason}" if line else f"{path}: {reason}")
+
+
+def cut_table(folder: Path, column: int, keep: tuple[float, ...]) -> Path:
+    """The committed PMOS table at tt with only the rows whose value in one column lies in keep."""
+    path = folder / "sg13_lv_pmos.mos_tt.txt"
+    lines = (TABLES / path.name).read_text().splitlines()
+    kept = [text for text in lines[2:] if any(float(text.split()[column]) == pytest.approx(value) for value in keep)]
+    path.write_text("".join(f"{text}\n" for text in lines[:2] + kept))
+    return path
+
+
+@pytest.mark.parametrize("column, keep", [(0, (0.5, 1.0)), (1, (0.3, 0.6)), (2, (0.45, 0.55))])
+def test_grid_of_two_values_is_read(tmp_path, raw, column, keep):
+    table = chars.load(cut_table(tmp_path, column, keep))
+    point = [1.0, 0.3, 0.55]
+    for value in keep:
+        point[column] = value
+        looked_up = table.at_vgs(*point)
+        expected = raw["sg13_lv_pmos.mos_tt.txt"][tuple(point)]
+        assert [getattr(looked_up, q) for q in QUANTITIES] == pytest.approx(expected, rel=1e-9), point
+
+
+@pytest.mark.parametrize("column, keep", [(0, (1.0,)), (1, (0.3,)), (2, (0.55,))])
+def test_grid_of_one_value_is_refused(tmp_path, column, keep):
+    path = cut_table(tmp_path, column, keep)
+    with pytest.raises(chars.CharsError) as error:
+        chars.load(path)
+    assert str(error.value) == f"{path}: {GRID_REFUSAL}"
 
 
 @pytest.mark.parametrize("arguments, name", [

@@ -304,6 +304,24 @@ def test_inverter_trip_against_ngspice(tables, committed, alone, corner):
     assert catches_a_factor_of_two(point.current_ua, simulated["trip_ua"], CURRENT_TOLERANCE)
 
 
+@pytest.mark.parametrize("vdd", [0.19, 0.2])
+def test_inverter_trip_refuses_a_supply_without_a_span_of_the_tables(tables, committed, vdd):
+    # both tables hold VDS 0.1 to 0.8 V, so at 0.2 V the ranges meet at 0.1 V alone
+    n_table, p_table = tables["nmos_tt"], tables["mos_tt"]
+    assert n_table.vds[0] + p_table.vds[0] == 0.2
+    groups = committed.comparator.groups
+    with pytest.raises(predict.PredictError) as error:
+        predict.inverter_trip(n_table, p_table, groups["inverter_n"], groups["inverter_p"], vdd)
+    assert str(error.value) == f"vdd: {vdd:g} V leaves no trip point inside the tables' voltage ranges"
+
+
+def test_inverter_trip_looks_inside_a_narrow_span_of_the_tables(tables, committed):
+    groups = committed.comparator.groups
+    with pytest.raises(predict.PredictError) as error:
+        predict.inverter_trip(tables["nmos_tt"], tables["mos_tt"], groups["inverter_n"], groups["inverter_p"], 0.21)
+    assert "trips outside 0.1 to 0.11 V" in str(error.value)
+
+
 @pytest.mark.parametrize("corner", ["ss", "tt"])
 def test_zt_against_ngspice(committed, alone, corner):
     predicted, simulated = committed.predicted[f"comparator_zt_{corner}_kohm"], alone[corner]["zt_kohm"]

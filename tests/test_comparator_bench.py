@@ -212,6 +212,17 @@ def test_time_below_of_a_trace_on_one_side():
     assert measure.time_below(time, [1, 2, 1, 3], 0.0, 0.5, 2.5) == 0.0
 
 
+@pytest.mark.parametrize("values, below", [
+    ([1, 0, 0, 1], 0.0),
+    ([-1, 0, 0, -1], 2.0),
+    ([0, 0, 0, 0], 0.0),
+    ([1, 0, -1, -1], 2.0),
+    ([-1, 0, 1, 1], 1.0),
+])
+def test_time_below_leaves_out_samples_on_the_level(values, below):
+    assert measure.time_below([0, 1, 2, 3], values, 0.0, 0, 3) == pytest.approx(below)
+
+
 @pytest.mark.parametrize("start, end", [(-1, 2), (1, 4), (2, 2), (2, 1)])
 def test_time_below_outside_the_trace_fails(start, end):
     with pytest.raises(measure.MeasureError, match="does not lie inside"):

@@ -142,6 +142,40 @@ def test_cut_ring(tmp_path, side):
     assert f"the ntap ring has no contact on Cont 6/0 over {gap:.3f} um of its {side} side" in line
 
 
+def at(x, y):
+    return f"({x / 1000:.3f}, {y / 1000:.3f}) um"
+
+
+def gap_ends(drawn, side):
+    """The contacts on either side of the cut, in the counter-clockwise order in which the rule walks the ring."""
+    axis = 1 if side in VERTICAL else 0
+    line = [centre for centre in drawn if centre[1 - axis] == CENTRE[side]]
+    before = max((centre for centre in line if centre[axis] < MIDDLE[side]), key=lambda centre: centre[axis])
+    after = min((centre for centre in line if centre[axis] > MIDDLE[side]), key=lambda centre: centre[axis])
+    return (before, after) if side in ("bottom", "right") else (after, before)
+
+
+# the side of a gap is named from its middle point, which a ring around the origin hides
+@pytest.mark.parametrize("shift", [(-30000, 20000), (30000, -20000)])
+@pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
+def test_cut_ring_away_from_the_origin(tmp_path, side, shift):
+    sketch = Sketch(f"far_{side}")
+    sketch.gates()
+    sketch.ring(cut=side)
+    sketch.top.transform(db.Trans(db.Vector(*shift)))
+    code, line = rule(sketch.write(tmp_path))
+    dx, dy = shift
+    x, y = (CENTRE[side], MIDDLE[side]) if side in VERTICAL else (MIDDLE[side], CENTRE[side])
+    a, b = gap_ends(sketch.drawn, side)
+    opened = [f"the ntap ring is open on {layer} on its {side} side at {at(x + dx, y + dy)}, a gap of 1.000 um"
+              for layer in ("Activ 1/0", "Metal1 8/0")]
+    contact = (f"the ntap ring has no contact on Cont 6/0 over {widest_gap(sketch.drawn, side) / 1000:.3f} um of "
+               f"its {side} side, between {at(a[0] + dx, a[1] + dy)} and {at(b[0] + dx, b[1] + dy)}, "
+               "where at most 1.000 um is allowed")
+    assert code == 1
+    assert line == f"far_{side}: " + "; ".join(opened + [contact])
+
+
 def test_metal_cut(tmp_path):
     code, line = rule(pmos_cell(tmp_path, "metal_cut", metal_cut="top")[0])
     assert code == 1

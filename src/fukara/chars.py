@@ -105,8 +105,10 @@ def _numbers(path: Path, number: int, line: str, count: int) -> list[float]:
         values = [float(field) for field in line.split()]
     except ValueError:
         raise CharsError(f"{path}:{number}: a field is not a number") from None
-    if len(values) != count or not all(math.isfinite(value) for value in values):
-        raise CharsError(f"{path}:{number}: {len(values)} finite fields where {count} were expected")
+    if len(values) != count:
+        raise CharsError(f"{path}:{number}: {len(values)} fields where {count} were expected")
+    if not all(math.isfinite(value) for value in values):
+        raise CharsError(f"{path}:{number}: a field is not finite")
     return values
 
 
