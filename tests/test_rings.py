@@ -24,9 +24,13 @@ MIDDLE = {"left": (HOLE[1] + HOLE[3]) // 2, "right": (HOLE[1] + HOLE[3]) // 2,
 VERTICAL = ("left", "right")
 
 
-def spot(side):
-    x, y = (CENTRE[side], MIDDLE[side]) if side in VERTICAL else (MIDDLE[side], CENTRE[side])
+def at(x, y):
     return f"({x / 1000:.3f}, {y / 1000:.3f}) um"
+
+
+def spot(side, dx=0, dy=0):
+    x, y = (CENTRE[side], MIDDLE[side]) if side in VERTICAL else (MIDDLE[side], CENTRE[side])
+    return at(x + dx, y + dy)
 
 
 class Sketch:
@@ -142,10 +146,6 @@ def test_cut_ring(tmp_path, side):
     assert f"the ntap ring has no contact on Cont 6/0 over {gap:.3f} um of its {side} side" in line
 
 
-def at(x, y):
-    return f"({x / 1000:.3f}, {y / 1000:.3f}) um"
-
-
 def gap_ends(drawn, side):
     """The contacts on either side of the cut, in the counter-clockwise order in which the rule walks the ring."""
     axis = 1 if side in VERTICAL else 0
@@ -165,9 +165,8 @@ def test_cut_ring_away_from_the_origin(tmp_path, side, shift):
     sketch.top.transform(db.Trans(db.Vector(*shift)))
     code, line = rule(sketch.write(tmp_path))
     dx, dy = shift
-    x, y = (CENTRE[side], MIDDLE[side]) if side in VERTICAL else (MIDDLE[side], CENTRE[side])
     a, b = gap_ends(sketch.drawn, side)
-    opened = [f"the ntap ring is open on {layer} on its {side} side at {at(x + dx, y + dy)}, a gap of 1.000 um"
+    opened = [f"the ntap ring is open on {layer} on its {side} side at {spot(side, dx, dy)}, a gap of 1.000 um"
               for layer in ("Activ 1/0", "Metal1 8/0")]
     contact = (f"the ntap ring has no contact on Cont 6/0 over {widest_gap(sketch.drawn, side) / 1000:.3f} um of "
                f"its {side} side, between {at(a[0] + dx, a[1] + dy)} and {at(b[0] + dx, b[1] + dy)}, "
