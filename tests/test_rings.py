@@ -134,18 +134,6 @@ def test_closed_ring(tmp_path):
     assert line == "array: ring closed, ntap around 3 PMOS gates, tied to vdd, contacts at most 0.180 um apart"
 
 
-@pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
-def test_cut_ring(tmp_path, side):
-    path, drawn = pmos_cell(tmp_path, f"cut_{side}", cut=side)
-    code, line = rule(path)
-    assert code == 1
-    assert line.startswith(f"cut_{side}: ")
-    for layer in ("Activ 1/0", "Metal1 8/0"):
-        assert f"the ntap ring is open on {layer} on its {side} side at {spot(side)}, a gap of 1.000 um" in line
-    gap = widest_gap(drawn, side) / 1000
-    assert f"the ntap ring has no contact on Cont 6/0 over {gap:.3f} um of its {side} side" in line
-
-
 def gap_ends(drawn, side):
     """The contacts on either side of the cut, in the counter-clockwise order in which the rule walks the ring."""
     axis = 1 if side in VERTICAL else 0
@@ -155,11 +143,11 @@ def gap_ends(drawn, side):
     return (before, after) if side in ("bottom", "right") else (after, before)
 
 
-# the side of a gap is named from its middle point, which a ring around the origin hides
-@pytest.mark.parametrize("shift", [(-30000, 20000), (30000, -20000)])
+# the side of a gap is named from its middle point, and a ring around the origin hides a wrong coordinate of it
+@pytest.mark.parametrize("shift", [(0, 0), (-30000, 20000), (30000, -20000)])
 @pytest.mark.parametrize("side", ["left", "bottom", "right", "top"])
-def test_cut_ring_away_from_the_origin(tmp_path, side, shift):
-    sketch = Sketch(f"far_{side}")
+def test_cut_ring(tmp_path, side, shift):
+    sketch = Sketch(f"cut_{side}")
     sketch.gates()
     sketch.ring(cut=side)
     sketch.top.transform(db.Trans(db.Vector(*shift)))
@@ -172,7 +160,7 @@ def test_cut_ring_away_from_the_origin(tmp_path, side, shift):
                f"its {side} side, between {at(a[0] + dx, a[1] + dy)} and {at(b[0] + dx, b[1] + dy)}, "
                "where at most 1.000 um is allowed")
     assert code == 1
-    assert line == f"far_{side}: " + "; ".join(opened + [contact])
+    assert line == f"cut_{side}: " + "; ".join(opened + [contact])
 
 
 def test_metal_cut(tmp_path):
