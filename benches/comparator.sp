@@ -1,7 +1,7 @@
 comparator cell bench: three comparators on the regulated copier's copies, with taps from an ideal reference through cascoded sinks
 .param ika=2u ib=3u
 .include copier4_core.spice
-.include copier4_stage.spice
+.include diode.spice
 .include comparator_under_test.spice
 .include comparator_path.spice
 

@@ -1,7 +1,7 @@
 comparator cell bench: comparator 3's threshold from 3 uA either side of its tap in 10 nA steps, and every comparator node's range, over 40 mismatch samples with fixed seeds
 .param ika=2u ib=3u
 .include copier4_core.spice
-.include copier4_stage.spice
+.include diode.spice
 .include comparator_under_test.spice
 .include comparator_path.spice
 .control

@@ -19,7 +19,7 @@ Ika isrc 0 {ika}
 Isig isrc 0 dc 0 pulse(0 20u 20n 100p 100p 200n 1u)
 Vix ix 0 {vdd/2+0.08}
 Xcore vdd vcp gate fast icp1 icp2 icp3 ix copier4_core
-Xstage vstage 0 gate fast iin ibias vbn vcn vbx vcpu copier4_stage
+Xstage vstage 0 gate fast iin ibias vbn vcn vbx vcpu diode_stage
 
 * tap k and its keep-alive sink are 2k + 1 cascoded units of IF / 2 from a reference of N IF in 2N units
 .subckt tap_unit d g c

@@ -60,7 +60,8 @@ def run(candidate: str, text: str, corner: str, build: Path) -> tuple[str, str, 
                                                                     float]:
     start = time.monotonic()
     folder = build / candidate / corner
-    files = {name: (ROOT / "cells" / name).read_text() for name in ("copier4_core.spice", "copier4_stage.spice")}
+    files = {"copier4_core.spice": (ROOT / "cells/copier4_core.spice").read_text(),
+             "diode.spice": (ROOT / "benches/regulated/diode.spice").read_text()}
     files["comparator_path.spice"] = (ROOT / "benches/comparator_path.spice").read_text()
     files["comparator_under_test.spice"] = text
     if corner == MISMATCH:

@@ -15,7 +15,7 @@ import copier_study_post  # noqa: E402
 from fukara import kit, spice  # noqa: E402
 
 CANDIDATES = {
-    "diode": (ROOT / "cells/copier4_stage.spice", "copier4_stage"),
+    "diode": (ROOT / "benches/regulated/diode.spice", "diode_stage"),
     "fvf": (ROOT / "benches/regulated/fvf.spice", "fvf_stage"),
 }
 PORTS = "vdd vss gate fast iin ibias vbn vcn vbx vcpu"

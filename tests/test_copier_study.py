@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from fukara import kit, measure, predict, size, spice
+from fukara import kit, measure, predict, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
@@ -14,10 +14,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 import copier_study_post  # noqa: E402
 
 MISS = 1.5
-STAGE_ERROR_UA = 0.08
+DIODE_ERROR_UA = 0.08
 # the stage's share of the breakpoint sigma that the copier, scaler and comparator lines leave, sqrt(0.110^2 - 0.107^2)
-STAGE_SIGMA_UA = 0.026
+DIODE_SIGMA_UA = 0.026
 HOT = kit.Corner("ff_hot", "ff", 1.2, 125.0, "bcs")
+# the diode stage's bias unit, sense units, gain and gm/ID targets at ss, as its netlist was sized
+DIODE = ROOT / "benches/regulated/diode.spice"
+DIODE_BIAS_UA = 3.0
+DIODE_SENSE_UNITS = 2
+DIODE_GAIN_K = 2
+DIODE_GM_ID = {"sense": 10.0, "mirror_in": 11.0}
 
 
 def write_loop(path, w0, pole):
@@ -128,7 +134,7 @@ def test_post_dead_mirror_fails(synthetic):
 
 
 def run_stage_loop(folder, corner):
-    files = {name: (ROOT / "cells" / name).read_text() for name in ("copier4_core.spice", "copier4_stage.spice")}
+    files = {"copier4_core.spice": (ROOT / "cells/copier4_core.spice").read_text(), "diode.spice": DIODE.read_text()}
     found = spice.run((ROOT / "tests/cases/copier4_stage_loop.sp").read_text(), folder, corner, files)
     trace = measure.read_ac(folder / "loop.txt", 1)
     crossover_hz, found["margin_deg"] = measure.loop_margin(trace.freq, trace.columns[0])
@@ -142,14 +148,13 @@ def stage_loop(tmp_path_factory):
 
 
 def estimate(committed, found):
-    stage = committed.stage
-    sense_unit = stage.bias_ua / stage.groups["sense"].units
     nodes = (
-        predict.LoopNode("fast", stage.bias_ua, size.STAGE_SIZING["sense"][1], found["fast_cap_ff"]),
-        predict.LoopNode("mirror input", sense_unit, size.STAGE_SIZING["mirror_in"][1], found["zin_cap_ff"]),
+        predict.LoopNode("fast", DIODE_BIAS_UA, DIODE_GM_ID["sense"], found["fast_cap_ff"]),
+        predict.LoopNode("mirror input", DIODE_BIAS_UA / DIODE_SENSE_UNITS, DIODE_GM_ID["mirror_in"],
+                         found["zin_cap_ff"]),
     )
     return predict.RegulatedLoop(committed.targets["copier_current_ua"], committed.predicted["copier_gm_id_ss"],
-                                 committed.predicted["copier_gate_cap_ss_ff"], stage.gain_k, nodes)
+                                 committed.predicted["copier_gate_cap_ss_ff"], DIODE_GAIN_K, nodes)
 
 
 def test_loop_estimate_against_the_bench(committed, stage_loop):
@@ -168,19 +173,19 @@ def test_loop_estimate_catches_a_factor_of_two(committed, stage_loop):
 
 
 def test_sizes_run_at_their_gm_id(stage_loop):
-    assert stage_loop["sense_gm_id"] == pytest.approx(size.STAGE_SIZING["sense"][1], rel=0.1)
-    assert stage_loop["mirror_gm_id"] == pytest.approx(size.STAGE_SIZING["mirror_in"][1], rel=0.1)
+    assert stage_loop["sense_gm_id"] == pytest.approx(DIODE_GM_ID["sense"], rel=0.1)
+    assert stage_loop["mirror_gm_id"] == pytest.approx(DIODE_GM_ID["mirror_in"], rel=0.1)
 
 
 def test_stage_balances_the_input(stage_loop):
-    assert abs(stage_loop["ix_err_ua"]) <= STAGE_ERROR_UA
+    assert abs(stage_loop["ix_err_ua"]) <= DIODE_ERROR_UA
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="listed miss: at ff, 1.2 V and 125 C the fast node sits so high that the "
                           "input cascode leaves saturation, and IX errs by about 0.25 uA")
 def test_stage_balances_the_input_hot(tmp_path):
-    assert abs(run_stage_loop(tmp_path, HOT)["ix_err_ua"]) <= STAGE_ERROR_UA
+    assert abs(run_stage_loop(tmp_path, HOT)["ix_err_ua"]) <= DIODE_ERROR_UA
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError,
@@ -194,7 +199,7 @@ def test_stage_spread_fits_the_breakpoint_budget(tmp_path):
              "regulated_stage.spice": copier_study.stage_file("diode")}
     found = spice.run((ROOT / "benches/copier_study_match.sp").read_text(), tmp_path, kit.CORNERS["tt"], files,
                       vdd=kit.CORNERS["ss"].vdd, mismatch=True)
-    assert found["stage_err_sigma_ua"] <= STAGE_SIGMA_UA
+    assert found["stage_err_sigma_ua"] <= DIODE_SIGMA_UA
 
 
 def test_loop_gain_is_read_in_its_sense(tmp_path):

@@ -58,15 +58,8 @@ def copier(data, **values):
     (lambda data: data["groups"].pop("copier_cascode"), "groups.copier_cascode"),
     (lambda data: copier(data, w_um=5.59), "groups.copier.w_um"),
     (lambda data: data["groups"]["copier_cascode"].update(w_um=19.98), "groups.copier_cascode.w_um"),
-    (lambda data: data["stage"].update(gain_k=3), "stage.gain_k"),
-    (lambda data: data["stage"]["groups"]["mirror_out"].update(units=3), "stage.gain_k"),
-    (lambda data: data["stage"]["groups"]["pullup"].update(units=3), "stage.groups.pullup.units"),
-    (lambda data: data["stage"]["groups"].pop("sense"), "stage.groups.sense"),
-    (lambda data: data["stage"]["groups"]["sense"].update(model="sg13_lv_nmos"), "stage.groups.sense.model"),
-    (lambda data: data["stage"].update(bias_ua=0), "stage.bias_ua"),
 ], ids=["kit", "missing", "narrow", "short", "finger", "small_finger", "copier_nmos", "cascode_nmos",
-        "no_cascode", "no_track_room", "no_cascode_track_room", "stage_gain", "stage_units", "stage_pullup",
-        "stage_no_sense", "stage_sense_nmos", "stage_no_bias"])
+        "no_cascode", "no_track_room", "no_cascode_track_room"])
 def test_refused(record_data, tmp_path, outputs, change, field):
     change(record_data)
     path = tmp_path / "sized.json"

@@ -55,7 +55,7 @@ def test_missing_nmos_table_is_refused(tmp_path):
     tables.mkdir()
     for path in TABLES.glob("sg13_lv_pmos.*.txt"):
         (tables / path.name).write_text(path.read_text())
-    with pytest.raises(size.SizeError, match="sg13_lv_nmos at mos_ss, which the regulated input needs"):
+    with pytest.raises(size.SizeError, match="sg13_lv_nmos at mos_ss, which the comparator needs"):
         size.folder(size.Request(4, 4.0, 1.2, 2.0), tables, "test")
 
 

@@ -98,7 +98,7 @@ def size_group():
 @click.option("--out", "out_path", default=None, type=click.Path(path_type=Path),
               show_default="designs/folderN/sized.json for N folds", help="the sizing record to write")
 def size_folder(folds: int, fold_current: str, vdd: float, keep_alive: str, table_dir: Path, out_path: Path | None):
-    """Size the folder's copier, its cascode and its regulated input, and write the sizing record."""
+    """Size the folder's copier, its cascode and its comparator, and write the sizing record."""
     out_path = out_path or Path(f"designs/folder{folds}/sized.json")
     request = size.Request(folds, _microamps("fold-current", fold_current), vdd,
                            _microamps("keep-alive", keep_alive))
@@ -112,17 +112,12 @@ def size_folder(folds: int, fold_current: str, vdd: float, keep_alive: str, tabl
     write_atomic(out_path, size.render(sized))
     table = Table(Column("group", no_wrap=True), "unit W / L (um)", "fingers", "units", "device W / L (um)",
                   "device gate area (um2)")
-    stage = sized.stage.groups if sized.stage is not None else {}
     comparator = sized.comparator.groups if sized.comparator is not None else {}
-    for name, group in [*sized.groups.items(), *((f"stage {name}", group) for name, group in stage.items()),
-                        *((f"comparator {name}", group) for name, group in comparator.items())]:
+    for name, group in [*sized.groups.items(), *((f"comparator {name}", group) for name, group in comparator.items())]:
         table.add_row(name, f"{group.w_um:g} / {group.l_um:g}", str(group.fingers), str(group.units),
                       f"{group.total_w_um:g} / {group.l_um:g}", f"{group.area_um2:g}")
     console = Console(highlight=False, emoji=False)
     console.print(table)
-    if sized.stage is not None:
-        console.print(f"regulated input: {sized.stage.topology}, bias {sized.stage.bias_ua:g} uA, "
-                      f"gain k = {sized.stage.gain_k:g}")
     if sized.comparator is not None:
         rc, cc = sized.comparator.rc, sized.comparator.cc
         console.print(f"comparator: {sized.comparator.topology}, RC rppd {rc.w_um:g} / {rc.l_um:g} um, "
@@ -149,12 +144,9 @@ def build_folder(record_path: Path, cells_dir: Path, build_dir: Path | None):
     try:
         record = load(record_path)
         source = record_path.as_posix()
-        texts = {netlist.copier_cell(record): netlist.copier(record, source)}
-        # the regulated input and the comparator are not drawn yet, so their cells exist as netlists for
-        # the studies only
-        if record.stage is not None:
-            texts[netlist.core_cell(record)] = netlist.copier_core(record, source)
-            texts[netlist.stage_cell(record)] = netlist.stage(record, source)
+        # the core and the comparator are not drawn yet, so their cells exist as netlists for the studies only
+        texts = {netlist.copier_cell(record): netlist.copier(record, source),
+                 netlist.core_cell(record): netlist.copier_core(record, source)}
         if record.comparator is not None:
             texts[netlist.COMPARATOR_CELL] = netlist.comparator(record, source)
         drawing = layout.copier(record)

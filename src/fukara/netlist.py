@@ -37,13 +37,6 @@ def core_ports(record: FolderRecord) -> list[str]:
     return ["vdd", "vcp", "gate", "fast"] + copier_ports(record)[3:]
 
 
-def stage_cell(record: FolderRecord) -> str:
-    return f"copier{record.folds}_stage"
-
-
-STAGE_PORTS = ["vdd", "vss", "gate", "fast", "iin", "ibias", "vbn", "vcn", "vbx", "vcpu"]
-
-
 def _header(cell: str, source: str) -> str:
     return f"* {cell}, written by fukara build from {source}; edit the sizing record, not this file"
 
@@ -74,45 +67,6 @@ def copier_core(record: FolderRecord, source: str) -> str:
 def _units(lines, name, drain, gate, source, group, bulk=None):
     for unit in range(1, group.units + 1):
         lines.append(_device(f"{name}_{unit}", drain, gate, source, group, bulk))
-
-
-def stage(record: FolderRecord, source: str) -> str:
-    """The regulated input stage of the record, which drives the core's gate line from its fast node."""
-    if record.stage is None:
-        raise ValueError("the sizing record holds no regulated stage")
-    cell = stage_cell(record)
-    groups = record.stage.groups
-    lines = [_header(cell, source), f".subckt {cell} {' '.join(STAGE_PORTS)}"]
-
-    # input and sense diode
-    _units(lines, "Min", "fast", "vbn", "iin", groups["input"])
-    _units(lines, "Msense", "dsense", "fast", "vdd", groups["sense"])
-    _units(lines, "Csense", "fast", "vbx", "dsense", _like(groups["sense_cascode"], groups["sense"]))
-    _units(lines, "Mcopy", "dcopy", "fast", "vdd", groups["copy"])
-    _units(lines, "Ccopy", "zin", "vbx", "dcopy", _like(groups["copy_cascode"], groups["copy"]))
-
-    # gain k onto the gate line
-    _units(lines, "Mmin", "smin", "zin", "vss", groups["mirror_in"])
-    _units(lines, "Cmin", "zin", "vcn", "smin", _like(groups["mirror_cascode"], groups["mirror_in"]))
-    _units(lines, "Mmout", "smout", "zin", "vss", groups["mirror_out"])
-    _units(lines, "Cmout", "gate", "vcn", "smout", _like(groups["mirror_cascode"], groups["mirror_out"]))
-
-    # bias reference, fast node sink and pull-up
-    bias, bias_cascode = groups["bias"], groups["bias_cascode"]
-    for name, drain in (("ref", "ibias"), ("sink", "fast"), ("pdsink", "vbp")):
-        lines.append(_device(f"M{name}", f"s{name}", "ibias", "vss", bias))
-        lines.append(_device(f"C{name}", drain, "vcn", f"s{name}", bias_cascode))
-    _units(lines, "Mpd", "spu_ref", "vbp", "vdd", groups["pullup_ref"])
-    _units(lines, "Cpd", "vbp", "vcpu", "spu_ref", _like(groups["pullup_cascode"], groups["pullup_ref"]))
-    _units(lines, "Mpu", "spu", "vbp", "vdd", groups["pullup"])
-    _units(lines, "Cpu", "gate", "vcpu", "spu", _like(groups["pullup_cascode"], groups["pullup"]))
-    lines.append(f".ends {cell}")
-    return "\n".join(lines) + "\n"
-
-
-def _like(cascode, device):
-    """The cascode group with one unit for each unit of the device it stacks on."""
-    return cascode.model_copy(update={"units": device.units})
 
 
 COMPARATOR_CELL = "comparator"

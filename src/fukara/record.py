@@ -88,46 +88,6 @@ class Made(Strict):
     tables: dict[str, str]
 
 
-STAGE_GROUPS = {
-    "input": "sg13_lv_nmos", "sense": "sg13_lv_pmos", "sense_cascode": "sg13_lv_pmos",
-    "copy": "sg13_lv_pmos", "copy_cascode": "sg13_lv_pmos", "mirror_in": "sg13_lv_nmos",
-    "mirror_out": "sg13_lv_nmos", "mirror_cascode": "sg13_lv_nmos", "bias": "sg13_lv_nmos",
-    "bias_cascode": "sg13_lv_nmos", "pullup_ref": "sg13_lv_pmos", "pullup": "sg13_lv_pmos",
-    "pullup_cascode": "sg13_lv_pmos",
-}
-
-
-class RegulatedStage(Strict):
-    """The copier's regulated input: a diode at the fast node senses the error current, and a copy of
-    it is mirrored onto the gate line with the gain k of the unit counts."""
-    topology: Literal["diode sense"]
-    bias_ua: float = Field(gt=0, description="current of one bias unit, the sense diode's and the fast node sink's")
-    gain_k: float = Field(gt=0)
-    groups: dict[str, DeviceGroup]
-
-    @model_validator(mode="after")
-    def counts(self):
-        faults = []
-        for name, model in STAGE_GROUPS.items():
-            if name not in self.groups:
-                faults.append((("groups", name), "missing, the stage needs it"))
-            elif self.groups[name].model != model:
-                faults.append((("groups", name, "model"), f"must be {model}, not {self.groups[name].model}"))
-        if faults:
-            raise Faults(faults)
-        units = {name: group.units for name, group in self.groups.items()}
-        gain = units["copy"] / units["sense"] * units["mirror_out"] / units["mirror_in"]
-        if abs(gain - self.gain_k) > 1e-9:
-            faults.append((("gain_k",), f"{self.gain_k:g} differs from the unit counts' gain {gain:g}"))
-        if abs(units["pullup"] / units["pullup_ref"] - self.gain_k) > 1e-9:
-            faults.append((("groups", "pullup", "units"),
-                           f"{units['pullup']} units over {units['pullup_ref']} must equal gain_k {self.gain_k:g}, "
-                           f"or the gate line does not balance at the bias current"))
-        if faults:
-            raise Faults(faults)
-        return self
-
-
 class Passive(Strict):
     model: str
     w_um: float = Field(gt=0)
@@ -202,9 +162,7 @@ class FolderRecord(Strict):
     fold_current_ua: float = Field(gt=0)
     vdd: float = Field(gt=0)
     keep_alive_ua: float = Field(ge=0)
-    regulated_input: bool
     groups: dict[str, DeviceGroup]
-    stage: RegulatedStage | None = None
     comparator: Comparator | None = None
     targets: dict[str, float]
     predicted: dict[str, float]

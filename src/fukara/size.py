@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fukara import chars, kit, predict
-from fukara.record import COMPARATOR_GROUPS, STAGE_GROUPS, DeviceGroup, FolderRecord, Made, parse
+from fukara.record import COMPARATOR_GROUPS, DeviceGroup, FolderRecord, Made, parse
 
 DEVICE = "sg13_lv_pmos"
 # the copier is judged at the ss corner for headroom and settling, and at tt for mismatch
@@ -32,32 +32,6 @@ L_STEP_UM = 0.05
 # gate lines within this share of the smallest count as equal, and the smallest cascode is taken among them
 GATE_LINE_TOLERANCE = 0.01
 DIGITS = 4
-
-# the regulated input, as chosen by the copier study: gain k onto the gate line and the bias unit's current
-STAGE_GAIN_K = 2
-STAGE_BIAS_UA = 3.0
-STAGE_TABLES = ("sg13_lv_nmos", "mos_ss")
-# unit counts, gain k = copy / sense x mirror_out / mirror_in, and the pull-up balances k bias units
-STAGE_UNITS = {"input": 1, "sense": 2, "sense_cascode": 2, "copy": 1, "copy_cascode": 1, "mirror_in": 1,
-               "mirror_out": 4, "mirror_cascode": 1, "bias": 1, "bias_cascode": 1, "pullup_ref": 1, "pullup": 2,
-               "pullup_cascode": 1}
-# length and gm/ID at ss of each unit, looked up at SATURATION_VDS_V with the unit's own current
-STAGE_SIZING = {
-    "input": (0.3, 11.0),
-    "sense": (0.4, 10.0),
-    "sense_cascode": (0.2, 16.0),
-    "copy": (0.4, 10.0),
-    "copy_cascode": (0.2, 16.0),
-    "mirror_in": (0.3, 11.0),
-    "mirror_out": (0.3, 11.0),
-    "mirror_cascode": (0.3, 16.0),
-    "bias": (2.0, 8.0),
-    "bias_cascode": (0.5, 17.0),
-    "pullup_ref": (2.0, 9.25),
-    "pullup": (2.0, 9.25),
-    "pullup_cascode": (0.5, 11.75),
-}
-STAGE_WIDTH_STEP_UM = 0.05
 
 # the comparator as chosen by the comparator study: the feedback inverter's current at its trip point at ss,
 # reached by widening its devices at fixed L, and the breakpoint budget's comparator line, which sets RC
@@ -136,7 +110,7 @@ def _load_table(folder: Path, device: str, section: str, user: str) -> chars.Tab
 
 def load_tables(folder: Path) -> dict[str, chars.Table]:
     tables = {section: _load_table(folder, DEVICE, section, "the copier") for section in NEEDED}
-    tables["nmos_ss"] = _load_table(folder, *STAGE_TABLES, "the regulated input")
+    tables["nmos_ss"] = _load_table(folder, "sg13_lv_nmos", "mos_ss", "the comparator")
     tables["nmos_tt"] = _load_table(folder, "sg13_lv_nmos", "mos_tt", "the comparator")
     return tables
 
@@ -308,48 +282,6 @@ def choose(request: Request, copier_list: list[Copier], cascode_list: list[Casco
     return min(near, key=lambda pair: (pair[1].group.area_um2, pair[1].group.l_um, pair[0].gate_line_ss_ff))
 
 
-def stage_unit_currents(request: Request) -> dict[str, float]:
-    """The current of one unit of each stage group at balance, with the input at full scale."""
-    bias = STAGE_BIAS_UA
-    sense_unit = bias / STAGE_UNITS["sense"]
-    copy = sense_unit
-    return {"input": request.full_scale_ua, "sense": sense_unit, "sense_cascode": sense_unit, "copy": copy,
-            "copy_cascode": copy, "mirror_in": copy, "mirror_out": copy, "mirror_cascode": copy, "bias": bias,
-            "bias_cascode": bias, "pullup_ref": bias, "pullup": bias, "pullup_cascode": bias}
-
-
-def width_for_gm_id(table: chars.Table, l_um: float, current_ua: float, gm_id: float) -> float:
-    """The width in um at which a device of length l_um runs at gm_id with current_ua, on a 50 nm step."""
-    low, high = table.current_span(l_um, SATURATION_VDS_V)
-    ends = [table.at_current(l_um, SATURATION_VDS_V, density).gm_id_per_v for density in (low, high)]
-    if not min(ends) <= gm_id <= max(ends):
-        raise SizeError(f"{table.device} at L {l_um:g} um: gm/ID {gm_id:g} lies outside the table's "
-                        f"{min(ends):.3g} to {max(ends):.3g}")
-    # gm/ID falls as the current density grows, so bisect on the log of the density
-    low, high = math.log(low), math.log(high)
-    for _ in range(60):
-        middle = (low + high) / 2
-        if table.at_current(l_um, SATURATION_VDS_V, math.exp(middle)).gm_id_per_v > gm_id:
-            low = middle
-        else:
-            high = middle
-    width = current_ua / math.exp((low + high) / 2)
-    return max(round(round(width / STAGE_WIDTH_STEP_UM) * STAGE_WIDTH_STEP_UM, 3), STAGE_WIDTH_STEP_UM * 3)
-
-
-def stage_record(request: Request, tables: dict[str, chars.Table]) -> dict:
-    """The regulated input stage's groups, each unit sized at its gm/ID target at ss from the tables."""
-    currents = stage_unit_currents(request)
-    groups = {}
-    for name, model in STAGE_GROUPS.items():
-        l_um, gm_id = STAGE_SIZING[name]
-        table = tables["mos_ss"] if model == DEVICE else tables["nmos_ss"]
-        width = width_for_gm_id(table, l_um, currents[name], gm_id)
-        groups[name] = DeviceGroup(model=model, w_um=width, l_um=l_um, fingers=1,
-                                   units=STAGE_UNITS[name]).model_dump()
-    return {"topology": "diode sense", "bias_ua": STAGE_BIAS_UA, "gain_k": STAGE_GAIN_K, "groups": groups}
-
-
 def _group(model: str, w_um: float, l_um: float) -> DeviceGroup:
     return DeviceGroup(model=model, w_um=w_um, l_um=l_um, fingers=1, units=1)
 
@@ -509,9 +441,7 @@ def folder(request: Request, table_folder: Path, command: str) -> FolderRecord:
         "fold_current_ua": request.fold_current_ua,
         "vdd": request.vdd,
         "keep_alive_ua": request.keep_alive_ua,
-        "regulated_input": False,
         "groups": {"copier": copier.group.model_dump(), "copier_cascode": cascode.group.model_dump()},
-        "stage": stage_record(request, tables),
         "comparator": comparator_record(request, tables),
         "targets": {
             "copier_current_ua": request.full_scale_ua,

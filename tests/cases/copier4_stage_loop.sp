@@ -1,7 +1,7 @@
-copier4 with its regulated stage at 20 uA input plus the keep-alive: fast-node admittances and the loop gain
+copier4 with the diode candidate of the regulated input at 20 uA input plus the keep-alive: fast-node admittances and the loop gain
 .param ika=2u lbreak=1e-12 cbreak=1e-21
 .include copier4_core.spice
-.include copier4_stage.spice
+.include diode.spice
 Vdd vdd 0 {vdd}
 Vcp vcp 0 {vdd-0.72}
 Vbn vbn 0 0.75
@@ -16,7 +16,7 @@ Vc2 icp2 0 {vdd/2}
 Vc3 icp3 0 {vdd/2}
 Vix ix 0 {vdd/2+0.08}
 Xcore vdd vcp gate fast icp1 icp2 icp3 ix copier4_core
-Xstage vdd 0 drive fast iin ibias vbn vcn vbx vcpu copier4_stage
+Xstage vdd 0 drive fast iin ibias vbn vcn vbx vcpu diode_stage
 Lbreak drive gate {lbreak}
 Vreturn drive back 0
 Cback back 0 {cbreak}

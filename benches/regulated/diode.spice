@@ -1,5 +1,6 @@
-* copier4_stage, written by fukara build from designs/folder4/sized.json; edit the sizing record, not this file
-.subckt copier4_stage vdd vss gate fast iin ibias vbn vcn vbx vcpu
+* regulated input candidate, the netlist that the copier study's first attempt ran: a diode at the fast
+* node senses the error current, and a copy of it is mirrored with a gain of 2 onto the copier's gate line
+.subckt diode_stage vdd vss gate fast iin ibias vbn vcn vbx vcpu
 XMin_1 fast vbn iin vss sg13_lv_nmos w=3.8u l=0.3u ng=1
 XMsense_1 dsense fast vdd vdd sg13_lv_pmos w=0.8u l=0.4u ng=1
 XMsense_2 dsense fast vdd vdd sg13_lv_pmos w=0.8u l=0.4u ng=1
@@ -29,4 +30,4 @@ XMpu_1 spu vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=1
 XMpu_2 spu vbp vdd vdd sg13_lv_pmos w=6u l=2u ng=1
 XCpu_1 gate vcpu spu vdd sg13_lv_pmos w=3.05u l=0.5u ng=1
 XCpu_2 gate vcpu spu vdd sg13_lv_pmos w=3.05u l=0.5u ng=1
-.ends copier4_stage
+.ends diode_stage
