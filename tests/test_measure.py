@@ -377,3 +377,271 @@ def test_overshoot_refusals():
         measure.overshoot(time, values, EDGE, END, 0.0)
     with pytest.raises(measure.MeasureError, match="4001 times for 4000 values"):
         measure.overshoot(time, values[1:], EDGE, END, 20e-9)
+
+
+# booster outputs at rest
+
+def test_conducting_samples_by_hand():
+    samples = [{"down": 0.2e-9, "up": -0.5e-9}, {"down": 3e-9, "up": 0.0}, {"down": 0.0, "up": -2e-9}]
+    assert measure.conducting_samples(samples) == 2
+    assert measure.conducting_samples(samples, limit_a=2.5e-9) == 1
+    assert measure.conducting_samples(samples, limit_a=5e-9) == 0
+
+
+@pytest.mark.parametrize("value, count", [(1.01e-9, 1), (1e-9, 0), (-1.01e-9, 1), (-1e-9, 0)])
+def test_conducting_samples_just_past_the_limit(value, count):
+    assert measure.conducting_samples([{"down": value, "up": 0.0}]) == count
+    assert measure.conducting_samples([{"down": 0.0, "up": value}]) == count
+
+
+@pytest.mark.parametrize("samples, message", [
+    ([], "no samples"),
+    ([{"down": 0.0}, {}], "sample 2: no outputs"),
+    ([{}], "sample 1: no outputs"),
+    ([{"down": 0.0, "up": float("nan")}], "sample 1: up is not finite"),
+    ([{"down": 0.0}, {"down": float("inf")}], "sample 2: down is not finite"),
+    ([{"down": 0.0, "up": 0.0}, {"down": 0.0}], "sample 2: the outputs down are not those of sample 1, down, up"),
+    ([{"down": 0.0}, {"down": 0.0, "up": 0.0}], "sample 2: the outputs down, up are not those of sample 1, down"),
+])
+def test_conducting_samples_refusals(samples, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.conducting_samples(samples)
+
+
+def test_conducting_samples_refuses_a_limit_of_zero():
+    with pytest.raises(measure.MeasureError, match="limit_a"):
+        measure.conducting_samples([{"down": 1.0}], limit_a=0.0)
+
+
+# on intervals
+
+ON, OFF = 1e-6, 0.5e-6
+
+
+def pulses(*corners):
+    """A trace whose points are the (time in ns, current in A) corners."""
+    return [t * 1e-9 for t, _ in corners], [value for _, value in corners]
+
+
+def test_on_intervals_of_two_pulses_by_hand():
+    # on through 1 uA at 11 ns and 31 ns, off through 0.5 uA at 14.75 ns and 34.75 ns
+    time, current = pulses((0, 0), (10, 0), (12, 2e-6), (14, 2e-6), (15, 0), (30, 0), (32, -2e-6), (34, -2e-6),
+                           (35, 0), (100, 0))
+    edge = measure.on_intervals(time, current, 5e-9, 100e-9, ON, OFF, 20e-9)
+    assert edge.count == 2
+    assert edge.last_release == pytest.approx(34.75e-9, rel=1e-9)
+    assert edge.toggling is False
+    later = measure.on_intervals(time, current, 20e-9, 100e-9, ON, OFF, 20e-9)
+    assert later.count == 1 and later.last_release == pytest.approx(34.75e-9, rel=1e-9)
+    first = measure.on_intervals(time, current, 0.0, 25e-9, ON, OFF, 5e-9)
+    assert first.count == 1 and first.last_release == pytest.approx(14.75e-9, rel=1e-9)
+    quiet = measure.on_intervals(time, current, 40e-9, 100e-9, ON, OFF, 20e-9)
+    assert quiet == measure.Edge(0, None, False)
+
+
+@pytest.mark.parametrize("first, second", [(2e-6, 5e-6), (5e-6, 2e-6)])
+def test_on_intervals_release_is_the_last_whatever_the_heights(first, second):
+    # off through 0.5 uA 0.75 ns after 34 ns from 2 uA, 0.9 ns after it from 5 uA
+    time, current = pulses((0, 0), (10, 0), (12, first), (14, first), (15, 0), (30, 0), (32, second),
+                           (34, second), (35, 0), (100, 0))
+    edge = measure.on_intervals(time, current, 0.0, 100e-9, ON, OFF, 20e-9)
+    assert edge.count == 2
+    assert edge.last_release == pytest.approx({2e-6: 34.75e-9, 5e-6: 34.9e-9}[second], rel=1e-9)
+
+
+@pytest.mark.parametrize("peak, count", [(1.01e-6, 1), (1e-6, 0)])
+def test_on_intervals_just_past_the_on_level(peak, count):
+    time, current = pulses((0, 0), (10, 0), (12, peak), (14, 0), (100, 0))
+    edge = measure.on_intervals(time, current, 0.0, 100e-9, ON, OFF, 20e-9)
+    assert edge.count == count
+    assert (edge.last_release is None) == (count == 0)
+
+
+@pytest.mark.parametrize("dip, count", [(0.5e-6, 1), (0.49e-6, 2)])
+def test_on_intervals_just_past_the_off_level(dip, count):
+    # a dip to the off level holds the interval, one just below it ends it, and the rise that follows begins another
+    time, current = pulses((0, 0), (10, 0), (12, 2e-6), (14, 2e-6), (15, dip), (17, dip), (18, 2e-6), (20, 2e-6),
+                           (22, 0), (100, 0))
+    edge = measure.on_intervals(time, current, 0.0, 100e-9, ON, OFF, 20e-9)
+    assert edge.count == count
+    # off through 0.5 uA at 20 + 2 x 0.75 ns
+    assert edge.last_release == pytest.approx(21.5e-9, rel=1e-9)
+
+
+def test_on_intervals_counts_an_interval_on_at_the_start():
+    time, current = pulses((0, 0), (10, 0), (12, 2e-6), (20, 2e-6), (22, 0), (100, 0))
+    edge = measure.on_intervals(time, current, 15e-9, 100e-9, ON, OFF, 20e-9)
+    assert edge.count == 1
+    assert edge.last_release == pytest.approx(21.5e-9, rel=1e-9)
+    # between the levels after an on interval the output is still on; off through 0.5 uA at 20 + 2 x 0.3 / 0.8 ns
+    time, current = pulses((0, 2e-6), (10, 2e-6), (11, 0.8e-6), (20, 0.8e-6), (22, 0), (100, 0))
+    held = measure.on_intervals(time, current, 15e-9, 100e-9, ON, OFF, 20e-9)
+    assert held.count == 1 and held.last_release == pytest.approx(20.75e-9, rel=1e-9)
+    # and off when it never rose above the on level
+    time, current = pulses((0, 0.8e-6), (20, 0.8e-6), (22, 0), (100, 0))
+    assert measure.on_intervals(time, current, 15e-9, 100e-9, ON, OFF, 20e-9) == measure.Edge(0, None, False)
+
+
+def test_on_intervals_splits_a_change_of_sign_between_two_points():
+    # from +2 uA to -2 uA in one step the current passes through zero, so the output lets go and turns on again
+    time, current = pulses((0, 0), (10, 0), (11, 2e-6), (12, -2e-6), (13, 0), (100, 0))
+    edge = measure.on_intervals(time, current, 0.0, 100e-9, ON, OFF, 20e-9)
+    assert edge.count == 2
+    assert edge.last_release == pytest.approx(12.75e-9, rel=1e-9)
+
+
+def test_on_intervals_of_a_square_wave_toggle():
+    # 4 uA for 5 ns of every 10 ns over the whole trace, in points half a nanosecond apart
+    time = [k * 0.5e-9 for k in range(401)]
+    current = [4e-6 if (k // 10) % 2 else 0.0 for k in range(401)]
+    edge = measure.on_intervals(time, current, 0.0, 200e-9, ON, OFF, 30e-9)
+    assert edge.toggling is True
+    assert edge.count == 20
+    # the last fall, from 199.5 ns to 200 ns, passes 0.5 uA seven eighths of the way
+    assert edge.last_release == pytest.approx(199.9375e-9, rel=1e-9)
+    assert measure.on_intervals(time, current, 0.0, 200e-9, ON, OFF, 2e-9).toggling is True
+
+
+@pytest.mark.parametrize("release, toggling", [(79.99, False), (80.01, True)])
+def test_on_intervals_toggling_just_past_the_quiet_time(release, toggling):
+    # the last 20 ns of a window ending at 100 ns begin at 80 ns
+    time, current = pulses((0, 0), (10, 0), (11, 2e-6), (release - 0.0075, 2e-6), (release + 0.0025, 0), (101, 0))
+    edge = measure.on_intervals(time, current, 0.0, 100e-9, ON, OFF, 20e-9)
+    assert edge.toggling is toggling
+    assert edge.last_release == pytest.approx(release * 1e-9, rel=1e-9)
+
+
+def test_on_intervals_on_at_the_end_toggles():
+    time, current = pulses((0, 0), (90, 0), (92, 2e-6), (100, 2e-6))
+    edge = measure.on_intervals(time, current, 0.0, 100e-9, ON, OFF, 20e-9)
+    assert edge == measure.Edge(1, None, True)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"on_a": 0.5e-6}, "off_a 5e-07 and on_a 5e-07: must be positive with off_a below on_a"),
+    ({"off_a": 2e-6}, "off_a below on_a"),
+    ({"off_a": 0.0}, "must be positive"),
+    ({"off_a": -0.5e-6, "on_a": -1e-6}, "must be positive"),
+    ({"start": -1e-9}, "window -1e-09 to 1e-07 does not lie inside"),
+    ({"end": 101e-9}, "does not lie inside"),
+    ({"start": 50e-9, "end": 50e-9}, "does not lie inside"),
+    ({"quiet": 100e-9}, "quiet: 1e-07 must be positive and shorter than the window"),
+    ({"quiet": 0.0}, "quiet"),
+])
+def test_on_intervals_refusals(change, message):
+    time, current = pulses((0, 0), (10, 0), (12, 2e-6), (14, 0), (100, 0))
+    arguments = dict(start=0.0, end=100e-9, on_a=ON, off_a=OFF, quiet=20e-9) | change
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.on_intervals(time, current, **arguments)
+
+
+@pytest.mark.parametrize("time, current, message", [
+    ([0.0, 1e-9, 2e-9], [0.0, 1e-6], "3 times for 2 values"),
+    ([0.0], [0.0], "fewer than two points"),
+    ([0.0, 1e-9, 2e-9], [0.0, float("nan"), 0.0], "not finite"),
+    ([0.0, 2e-9, 1e-9], [0.0, 0.0, 0.0], "does not increase"),
+])
+def test_on_intervals_garbled_traces(time, current, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.on_intervals(time, current, 0.0, 1e-9, ON, OFF, 0.5e-9)
+
+
+# ripple and tail
+
+def test_ripple_by_hand():
+    time, values = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0], [5.0, 3.0, 4.0, 3.5, 4.5, 4.0]
+    assert measure.ripple(time, values, 1.0, 5.0) == pytest.approx(1.5)
+    # at 0.5 the trace passes 4, which the span starting there brings in
+    assert measure.ripple(time, values, 0.5, 3.0) == pytest.approx(1.0)
+    assert measure.ripple(time, values, 1.5, 2.5) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("values", [[0.0, 2.0, -1.0, 0.0], [0.0, -1.0, 2.0, 0.0]])
+def test_ripple_in_both_orders(values):
+    assert measure.ripple([0.0, 1.0, 2.0, 3.0], values, 0.0, 3.0) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("end, expected", [(2.0, 3.0), (1.99, 2.97)])
+def test_ripple_just_past_the_end_of_the_span(end, expected):
+    # the peak of -1 at 2 is inside a span ending at 2, and a span ending at 1.99 sees -0.97
+    time, values = [0.0, 1.0, 2.0, 3.0], [0.0, 2.0, -1.0, 0.0]
+    assert measure.ripple(time, values, 1.0, end) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("time, values, start, end, message", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 1.0, 1.0, "span 1 to 1 is empty"),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 1.5, 1.0, "is empty"),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], 0.5, 2.5, "does not lie inside"),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], 0.0, 1.0, "3 times for 2 values"),
+    ([0.0, 1.0, 2.0], [0.0, float("inf"), 0.0], 0.0, 1.0, "not finite"),
+])
+def test_ripple_refusals(time, values, start, end, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.ripple(time, values, start, end)
+
+
+def test_tail_error_by_hand():
+    time, values = exponential()
+    # 20 (1 - exp(-t / 2 ns)) less 20 at 2, 4 and 10 ns after the edge
+    errors = measure.tail_error(time, values, EDGE, [2e-9, 4e-9, 10e-9], 20.0)
+    expected = [-20 * math.exp(-1), -20 * math.exp(-2), -20 * math.exp(-5)]
+    assert expected[0] == pytest.approx(-7.358, abs=1e-3)
+    assert errors == pytest.approx(expected, rel=1e-3)
+    # between two points the value is interpolated
+    assert measure.tail_error([0.0, 1.0, 3.0], [0.0, 2.0, 6.0], 0.5, [0.0, 1.5], 1.0) == pytest.approx([0.0, 3.0])
+
+
+@pytest.mark.parametrize("delay, works", [(1.0, True), (1.01, False)])
+def test_tail_error_just_past_the_end(delay, works):
+    time, values = [0.0, 1.0, 2.0], [0.0, 1.0, 4.0]
+    if works:
+        assert measure.tail_error(time, values, 1.0, [delay], 1.5) == pytest.approx([2.5])
+    else:
+        with pytest.raises(measure.MeasureError, match="delay: 1.01 after the edge 1 reaches past the end"):
+            measure.tail_error(time, values, 1.0, [0.5, delay], 1.5)
+
+
+@pytest.mark.parametrize("edge, delays, reference, message", [
+    (1.0, [0.5], float("nan"), "reference: nan is not finite"),
+    (1.0, [0.5], float("inf"), "not finite"),
+    (1.0, [], 0.0, "no delays"),
+    (1.0, [-0.1], 0.0, "delay: must be finite and not negative, not -0.1"),
+    (1.0, [float("nan")], 0.0, "delay"),
+    (2.5, [0.0], 0.0, "edge 2.5 lies outside the trace"),
+])
+def test_tail_error_refusals(edge, delays, reference, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.tail_error([0.0, 1.0, 2.0], [0.0, 1.0, 4.0], edge, delays, reference)
+
+
+def test_tail_error_garbled_trace():
+    with pytest.raises(measure.MeasureError, match="3 times for 2 values"):
+        measure.tail_error([0.0, 1.0, 2.0], [0.0, 1.0], 0.0, [1.0], 0.0)
+
+
+# spread of settling times
+
+@pytest.mark.parametrize("table", [{"tt": 20e-9, "ss": 35e-9, "ff": 12e-9}, {"ff": 12e-9, "tt": 20e-9, "ss": 35e-9},
+                                   {"ss": 35e-9, "tt": 20e-9, "ff": 12e-9}])
+def test_spread_extremes_in_any_order(table):
+    assert measure.spread_extremes(table) == (("ss", 35e-9), ("ff", 12e-9))
+
+
+def test_spread_extremes_of_a_tie_and_of_one_entry():
+    assert measure.spread_extremes({"a": 20e-9, "b": 20e-9}) == (("a", 20e-9), ("a", 20e-9))
+    assert measure.spread_extremes({"b": 20e-9, "a": 20e-9, "c": 10e-9}) == (("b", 20e-9), ("c", 10e-9))
+    assert measure.spread_extremes({"tt": 1.0}) == (("tt", 1.0), ("tt", 1.0))
+
+
+def test_spread_extremes_just_apart():
+    assert measure.spread_extremes({"a": 20e-9, "b": 20.01e-9}) == (("b", 20.01e-9), ("a", 20e-9))
+
+
+@pytest.mark.parametrize("table, message", [
+    ({}, "no entries"),
+    ({"tt": 20e-9, "ss": float("nan")}, "ss: nan is not finite, an unsettled run must be given as a large number"),
+    ({"tt": float("inf")}, "tt: inf is not finite"),
+])
+def test_spread_extremes_refusals(table, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.spread_extremes(table)

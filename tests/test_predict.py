@@ -1,8 +1,9 @@
 import math
+from pathlib import Path
 
 import pytest
 
-from fukara import predict, record
+from fukara import chars, predict, record
 from fukara.chars import Point
 
 
@@ -236,3 +237,161 @@ def test_regulated_loop_refuses_a_pole_below_the_bracket():
     slow = predict.LoopNode("slow node", 1e-6, 1.0, 1e9)
     with pytest.raises(predict.PredictError, match="nodes"):
         regulated_loop([slow]).crossover_mrad_s()
+
+
+# booster
+
+SS_TABLE = Path(__file__).resolve().parent.parent / "tables/sg13_lv_pmos.mos_ss.txt"
+
+
+@pytest.fixture(scope="module")
+def ss_table():
+    return chars.load(SS_TABLE)
+
+
+def test_dead_zone_grows_with_the_ratio(ss_table):
+    wide = predict.dead_zone_mv(ss_table, 1.4, 0.3, 0.5, 2.0)
+    narrow = predict.dead_zone_mv(ss_table, 1.4, 0.3, 0.5, 1.5)
+    assert wide > narrow > 0
+    assert predict.dead_zone_mv(ss_table, 1.4, 0.3, 0.5, 1.01) < narrow
+
+
+@pytest.mark.parametrize("ratio", [1.5, 2.0])
+def test_dead_zone_in_weak_inversion_by_hand(ss_table, ratio):
+    # n UT ln r at 125 C: 1.25 x 8.617e-5 x 398.15 V x ln 2 = 29.73 mV
+    expected = 1.25 * 8.617333262e-5 * 398.15 * math.log(ratio) * 1000
+    assert {1.5: 17.39, 2.0: 29.73}[ratio] == pytest.approx(expected, abs=0.01)
+    assert ss_table.at_current(1.4, 0.3, 1e-3).gm_id_per_v > 20
+    assert predict.dead_zone_mv(ss_table, 1.4, 0.3, 1e-3, ratio) == pytest.approx(expected, rel=0.3)
+
+
+def test_dead_zone_by_hand_on_a_linear_table():
+    # VGS of 0.4 V at 1 uA/um rising 0.1 V for every uA/um
+    class LinearTable:
+        path = Path("linear.txt")
+
+        def current_span(self, l_um, vds_v):
+            return 0.1, 10.0
+
+        def at_current(self, l_um, vds_v, id_per_w_ua_um):
+            return Point(0.3 + 0.1 * id_per_w_ua_um, id_per_w_ua_um, 10.0, 0.1, 1.0, 100.0)
+
+    assert predict.dead_zone_mv(LinearTable(), 1.0, 0.3, 2.0, 1.5) == pytest.approx(100.0, rel=1e-9)
+    assert predict.dead_zone_mv(LinearTable(), 1.0, 0.3, 5.0, 2.0) == pytest.approx(500.0, rel=1e-9)
+    with pytest.raises(predict.PredictError, match="5.01 and 2 times it must lie inside the span 0.1 to 10 uA/um"):
+        predict.dead_zone_mv(LinearTable(), 1.0, 0.3, 5.01, 2.0)
+
+
+@pytest.mark.parametrize("ratio", [1.0, 0.5, -2.0])
+def test_dead_zone_refuses_a_ratio_of_one_or_less(ss_table, ratio):
+    with pytest.raises(predict.PredictError, match=f"ratio: {ratio:g} must lie above 1, or the dead zone would be "
+                                                   f"empty"):
+        predict.dead_zone_mv(ss_table, 1.4, 0.3, 0.5, ratio)
+
+
+def test_dead_zone_refuses_a_density_outside_the_table(ss_table):
+    least, most = ss_table.current_span(1.4, 0.3)
+    with pytest.raises(predict.PredictError, match="density_ua_um: .* lie inside the span .* sg13_lv_pmos.mos_ss.txt "
+                                                   "at L 1.4 um and VDS 0.3 V"):
+        predict.dead_zone_mv(ss_table, 1.4, 0.3, most / 1.9, 2.0)
+    with pytest.raises(predict.PredictError, match="density_ua_um"):
+        predict.dead_zone_mv(ss_table, 1.4, 0.3, least * 0.99, 2.0)
+    with pytest.raises(predict.PredictError, match="density_ua_um: must be positive"):
+        predict.dead_zone_mv(ss_table, 1.4, 0.3, 0.0, 2.0)
+    predict.dead_zone_mv(ss_table, 1.4, 0.3, most / 2.01, 2.0)
+
+
+def test_release_error_by_hand():
+    # 30 mV over 50 kOhm
+    assert predict.release_error_ua(30.0, 50.0) == pytest.approx(0.6, rel=1e-9)
+    assert predict.release_error_ua(0.0, 50.0) == 0.0
+
+
+@pytest.mark.parametrize("dead_zone, resistor, message", [
+    (30.0, 0.0, "resistor_kohm: must be positive, not 0"),
+    (30.0, -50.0, "resistor_kohm: must be positive, not -50"),
+    (-0.1, 50.0, "dead_zone_mv: must not be negative, not -0.1"),
+    (float("nan"), 50.0, "dead_zone_mv: must not be negative, not nan"),
+])
+def test_release_error_refusals(dead_zone, resistor, message):
+    with pytest.raises(predict.PredictError, match=message):
+        predict.release_error_ua(dead_zone, resistor)
+
+
+def test_passive_tail_of_complex_roots_by_hand():
+    # R Cf CG = 50e3 x 40e-15 x 1250e-15 = 2.5e-21 s2/S, Cf + CG = 1.29e-12 F, gm = 219e-6 S
+    # (1.29e-12)^2 = 1.664e-24 lies below 4 x 2.5e-21 x 219e-6 = 2.19e-24, so the rate is 1.29e-12 / 5e-21
+    rate = 1.29e-12 / 5e-21
+    expected = math.log(4 / 0.16) / rate * 1e9
+    assert expected == pytest.approx(12.476, abs=1e-3)
+    assert predict.passive_tail_ns(1250.0, 40.0, 219.0, 50.0, 4.0, 0.16) == pytest.approx(expected, rel=1e-6)
+
+
+def test_passive_tail_of_real_roots_by_hand():
+    # at 20 kOhm R Cf CG = 1e-21, and 1.664e-24 lies above 4 x 1e-21 x 219e-6 = 8.76e-25
+    square, linear, constant = 1e-21, 1.29e-12, 219e-6
+    rate = (linear - math.sqrt(linear ** 2 - 4 * square * constant)) / (2 * square)
+    assert rate == pytest.approx(2.0112e8, rel=1e-4)
+    expected = math.log(4 / 0.16) / rate * 1e9
+    assert expected == pytest.approx(16.005, abs=1e-3)
+    assert predict.passive_tail_ns(1250.0, 40.0, 219.0, 20.0, 4.0, 0.16) == pytest.approx(expected, rel=1e-6)
+    # with a tiny resistor the gate line alone sets the rate, gm / (Cf + CG)
+    assert predict.passive_decay_per_ns(1250.0, 40.0, 219.0, 1e-6) == pytest.approx(219e-6 / 1.29e-12 * 1e-9,
+                                                                                     rel=1e-6)
+
+
+def test_passive_tail_meets_at_the_double_root():
+    # R = (Cf + CG)^2 / (4 Cf CG gm) = 1.6641e-24 / 4.38e-29 Ohm, where both branches give (Cf + CG) / (2 R Cf CG)
+    critical = 1.6641e-24 / 4.38e-29 / 1e3
+    assert critical == pytest.approx(37.99, abs=0.01)
+    double = 1.29e-12 / (2 * critical * 1e3 * 40e-15 * 1250e-15) * 1e-9
+    for resistor in (critical * (1 - 1e-9), critical * (1 + 1e-9)):
+        assert predict.passive_decay_per_ns(1250.0, 40.0, 219.0, resistor) == pytest.approx(double, rel=1e-3)
+
+
+def test_passive_tail_inside_the_band_is_zero():
+    assert predict.passive_tail_ns(1250.0, 40.0, 219.0, 50.0, 0.16, 0.16) == 0.0
+    assert predict.passive_tail_ns(1250.0, 40.0, 219.0, 50.0, 0.1, 0.16) == 0.0
+    assert predict.passive_tail_ns(1250.0, 40.0, 219.0, 50.0, 0.1601, 0.16) > 0
+
+
+@pytest.mark.parametrize("index, name", [(0, "gate_cap_ff"), (1, "fast_cap_ff"), (2, "gm_us"), (3, "resistor_kohm"),
+                                         (4, "start_ua"), (5, "band_ua")])
+@pytest.mark.parametrize("value", [0.0, -1.0])
+def test_passive_tail_refusals(index, name, value):
+    arguments = [1250.0, 40.0, 219.0, 50.0, 4.0, 0.16]
+    arguments[index] = value
+    with pytest.raises(predict.PredictError, match=f"{name}: must be positive, not {value:g}"):
+        predict.passive_tail_ns(*arguments)
+
+
+def test_boosted_rise_by_hand():
+    # 1250 fF over 150 mV with 20 uA of drive and (20 + 2) / 2 uA of error: 187.5 fC / 31 uA
+    expected = 1250e-15 * 0.15 / 31e-6 * 1e9
+    assert expected == pytest.approx(6.048, abs=1e-3)
+    assert predict.boosted_rise_ns(1250.0, 150.0, 20.0, 20.0, 2.0) == pytest.approx(expected, rel=1e-6)
+    # and the passive tail from 2 uA into 0.16 uA at 50 kOhm, ln 12.5 / 2.58e8 s
+    tail = math.log(2 / 0.16) / 2.58e8 * 1e9
+    assert tail == pytest.approx(9.790, abs=1e-3)
+    total = predict.rise_settling_boosted_ns(1250.0, 40.0, 219.0, 50.0, 150.0, 20.0, 20.0, 2.0, 0.16)
+    assert total == pytest.approx(expected + tail, rel=1e-6)
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ((0.0, 150.0, 20.0, 20.0, 2.0), "gate_cap_ff: must be positive, not 0"),
+    ((1250.0, 0.0, 20.0, 20.0, 2.0), "swing_mv: must be positive"),
+    ((1250.0, 150.0, -1.0, 20.0, 2.0), "drive_ua: must be positive, not -1"),
+    ((1250.0, 150.0, 20.0, 0.0, 2.0), "step_ua: must be positive"),
+    ((1250.0, 150.0, 20.0, 20.0, -0.1), "release_ua: -0.1 must not be negative"),
+    ((1250.0, 150.0, 20.0, 20.0, 20.0), "must lie below step_ua 20"),
+])
+def test_boosted_rise_refusals(arguments, message):
+    with pytest.raises(predict.PredictError, match=message):
+        predict.boosted_rise_ns(*arguments)
+
+
+def test_boosted_settling_refusals():
+    with pytest.raises(predict.PredictError, match="release_ua: must be positive, not 0"):
+        predict.rise_settling_boosted_ns(1250.0, 40.0, 219.0, 50.0, 150.0, 20.0, 20.0, 0.0, 0.16)
+    with pytest.raises(predict.PredictError, match="resistor_kohm: must be positive, not 0"):
+        predict.rise_settling_boosted_ns(1250.0, 40.0, 219.0, 0.0, 150.0, 20.0, 20.0, 2.0, 0.16)

@@ -395,3 +395,141 @@ def time_below(time: list[float], values: list[float], level: float, start: floa
             share = (level - v0) / (v1 - v0)
             total += (t1 - t0) * (share if low0 else 1 - share)
     return total
+
+
+def conducting_samples(samples: list[dict[str, float]], limit_a: float = 1e-9) -> int:
+    """How many samples have an output whose current in A lies strictly above `limit_a` in magnitude."""
+    if not limit_a > 0 or not math.isfinite(limit_a):
+        raise MeasureError(f"limit_a: must be positive and finite, not {limit_a:g}")
+    if not samples:
+        raise MeasureError("no samples")
+    names = set(samples[0])
+    count = 0
+    for number, sample in enumerate(samples, 1):
+        if not sample:
+            raise MeasureError(f"sample {number}: no outputs")
+        if set(sample) != names:
+            raise MeasureError(f"sample {number}: the outputs {', '.join(sorted(sample))} are not those of "
+                               f"sample 1, {', '.join(sorted(names))}")
+        for name, value in sample.items():
+            if not math.isfinite(value):
+                raise MeasureError(f"sample {number}: {name} is not finite")
+        if any(abs(value) > limit_a for value in sample.values()):
+            count += 1
+    return count
+
+
+@dataclass(frozen=True)
+class Edge:
+    count: int
+    last_release: float | None
+    toggling: bool
+
+
+def _check_trace(time: list[float], values: list[float]) -> None:
+    if len(time) != len(values):
+        raise MeasureError(f"{len(time)} times for {len(values)} values")
+    if len(time) < 2:
+        raise MeasureError("fewer than two points")
+    if not all(math.isfinite(value) for value in [*time, *values]):
+        raise MeasureError("a value is not finite")
+    for first, second in zip(time, time[1:]):
+        if second <= first:
+            raise MeasureError(f"the time does not increase after {first:g}")
+
+
+def _switching(time: list[float], current: list[float], on_a: float, off_a: float) -> tuple[bool, list]:
+    """The state at the first point and the times at which |current| turns on and off, with hysteresis."""
+    # a change of sign between two points passes through zero, so |current| stays piecewise linear
+    points = [(time[0], current[0])]
+    for t1, v1 in zip(time[1:], current[1:]):
+        t0, v0 = points[-1]
+        if v0 * v1 < 0:
+            points.append((t0 + (t1 - t0) * v0 / (v0 - v1), 0.0))
+        points.append((t1, v1))
+    state = abs(current[0]) > on_a
+    start_state, events = state, []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        a0, a1 = abs(v0), abs(v1)
+        if not state and a1 > on_a:
+            state = True
+            events.append((t0 + (t1 - t0) * (on_a - a0) / (a1 - a0), True))
+        elif state and a1 < off_a:
+            state = False
+            events.append((t0 + (t1 - t0) * (a0 - off_a) / (a0 - a1), False))
+    return start_state, events
+
+
+def on_intervals(time: list[float], current: list[float], start: float, end: float, on_a: float, off_a: float,
+                 quiet: float) -> Edge:
+    """The on intervals of an output that begin between `start` and `end`, or are on at `start`, with the
+    hysteresis of on_a and off_a; the output toggles when it is on at any time in the last `quiet` of them."""
+    _check_trace(time, current)
+    if not 0 < off_a < on_a or not math.isfinite(on_a):
+        raise MeasureError(f"off_a {off_a:g} and on_a {on_a:g}: must be positive with off_a below on_a")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"the window {start:g} to {end:g} does not lie inside the trace")
+    if not 0 < quiet < end - start:
+        raise MeasureError(f"quiet: {quiet:g} must be positive and shorter than the window, {start:g} to {end:g}")
+    first, events = _switching(time, current, on_a, off_a)
+
+    def state_at(at):
+        state = first
+        for t, on in events:
+            if t > at:
+                break
+            state = on
+        return state
+
+    count = state_at(start) + sum(1 for t, on in events if on and start < t <= end)
+    releases = [t for t, on in events if not on and start <= t <= end]
+    toggling = state_at(end - quiet) or any(on and end - quiet < t <= end for t, on in events)
+    return Edge(count, releases[-1] if releases else None, toggling)
+
+
+def ripple(time: list[float], values: list[float], start: float, end: float) -> float:
+    """Peak-to-peak of the values between `start` and `end`."""
+    _check_trace(time, values)
+    if not start < end:
+        raise MeasureError(f"the span {start:g} to {end:g} is empty")
+    if not time[0] <= start < end <= time[-1]:
+        raise MeasureError(f"the span {start:g} to {end:g} does not lie inside the trace")
+    inside = [value for _, value in _span(time, values, start, end)]
+    return max(inside) - min(inside)
+
+
+def tail_error(time: list[float], values: list[float], edge: float, delays: list[float],
+               reference: float) -> list[float]:
+    """The value at edge + delay less `reference`, for each delay."""
+    _check_trace(time, values)
+    if not math.isfinite(reference):
+        raise MeasureError(f"reference: {reference:g} is not finite")
+    if not delays:
+        raise MeasureError("no delays")
+    if not time[0] <= edge <= time[-1]:
+        raise MeasureError(f"the edge {edge:g} lies outside the trace, {time[0]:g} to {time[-1]:g}")
+    errors = []
+    for delay in delays:
+        if not delay >= 0 or not math.isfinite(delay):
+            raise MeasureError(f"delay: must be finite and not negative, not {delay:g}")
+        if edge + delay > time[-1]:
+            raise MeasureError(f"delay: {delay:g} after the edge {edge:g} reaches past the end of the trace, "
+                               f"{time[-1]:g}")
+        errors.append(value_at(time, values, edge + delay) - reference)
+    return errors
+
+
+def spread_extremes(table: dict[str, float]) -> tuple[tuple[str, float], tuple[str, float]]:
+    """The largest and the smallest entry of a spread table, each with its name; a tie goes to the first."""
+    if not table:
+        raise MeasureError("no entries")
+    for name, value in table.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name}: {value:g} is not finite, an unsettled run must be given as a large number")
+    worst = best = None
+    for name, value in table.items():
+        if worst is None or value > worst[1]:
+            worst = (name, value)
+        if best is None or value < best[1]:
+            best = (name, value)
+    return worst, best

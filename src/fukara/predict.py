@@ -336,3 +336,73 @@ def decision_delay_ns(current_ua: float, cap_ff: float, swing_v: float) -> float
     _positive("cap_ff", cap_ff)
     _positive("swing_v", swing_v)
     return cap_ff * swing_v / current_ua
+
+
+def dead_zone_mv(table, l_um: float, vds_v: float, density_ua_um: float, ratio: float) -> float:
+    """The rise in VGS, in mV, that raises a device's ID/W from density_ua_um to `ratio` times as much."""
+    if not ratio > 1:
+        raise PredictError(f"ratio: {ratio:g} must lie above 1, or the dead zone would be empty")
+    _positive("density_ua_um", density_ua_um)
+    least, most = table.current_span(l_um, vds_v)
+    if not least <= density_ua_um <= ratio * density_ua_um <= most:
+        raise PredictError(f"density_ua_um: {density_ua_um:.4g} and {ratio:g} times it must lie inside the span "
+                           f"{least:.4g} to {most:.4g} uA/um of {table.path.name} at L {l_um:g} um and VDS {vds_v:g} V")
+    low = table.at_current(l_um, vds_v, density_ua_um)
+    high = table.at_current(l_um, vds_v, ratio * density_ua_um)
+    return 1000 * (high.vgs_v - low.vgs_v)
+
+
+def release_error_ua(dead_zone_mv: float, resistor_kohm: float) -> float:
+    """The error current at which the booster lets go, its dead zone over the resistor, in uA."""
+    _positive("resistor_kohm", resistor_kohm)
+    if not dead_zone_mv >= 0:
+        raise PredictError(f"dead_zone_mv: must not be negative, not {dead_zone_mv:g}")
+    return dead_zone_mv / resistor_kohm
+
+
+def passive_decay_per_ns(gate_cap_ff: float, fast_cap_ff: float, gm_us: float, resistor_kohm: float) -> float:
+    """The decay rate of the loop R Cf CG s^2 + (Cf + CG) s + gm: its slower real root, or the real part of
+    its complex roots."""
+    for name, value in (("gate_cap_ff", gate_cap_ff), ("fast_cap_ff", fast_cap_ff), ("gm_us", gm_us),
+                        ("resistor_kohm", resistor_kohm)):
+        _positive(name, value)
+    square = resistor_kohm * 1e3 * fast_cap_ff * 1e-15 * gate_cap_ff * 1e-15
+    linear = (fast_cap_ff + gate_cap_ff) * 1e-15
+    constant = gm_us * 1e-6
+    discriminant = linear ** 2 - 4 * square * constant
+    if discriminant < 0:
+        return linear / (2 * square) * 1e-9
+    # the smaller root as c / (root of the larger), which does not cancel when R is small
+    return 2 * constant / (linear + math.sqrt(discriminant)) * 1e-9
+
+
+def passive_tail_ns(gate_cap_ff: float, fast_cap_ff: float, gm_us: float, resistor_kohm: float, start_ua: float,
+                    band_ua: float) -> float:
+    """Time for the passive loop of gate line and fast node to bring an error of start_ua inside band_ua."""
+    _positive("start_ua", start_ua)
+    _positive("band_ua", band_ua)
+    rate = passive_decay_per_ns(gate_cap_ff, fast_cap_ff, gm_us, resistor_kohm)
+    if start_ua <= band_ua:
+        return 0.0
+    return math.log(start_ua / band_ua) / rate
+
+
+def boosted_rise_ns(gate_cap_ff: float, swing_mv: float, drive_ua: float, step_ua: float,
+                    release_ua: float) -> float:
+    """Time for the booster's drive and the mean error current, (step + release) / 2, to swing the gate line
+    by swing_mv."""
+    for name, value in (("gate_cap_ff", gate_cap_ff), ("swing_mv", swing_mv), ("drive_ua", drive_ua),
+                        ("step_ua", step_ua)):
+        _positive(name, value)
+    if not 0 <= release_ua < step_ua:
+        raise PredictError(f"release_ua: {release_ua:g} must not be negative and must lie below step_ua {step_ua:g}")
+    return 1e-3 * gate_cap_ff * swing_mv / (drive_ua + (step_ua + release_ua) / 2)
+
+
+def rise_settling_boosted_ns(gate_cap_ff: float, fast_cap_ff: float, gm_us: float, resistor_kohm: float,
+                             swing_mv: float, drive_ua: float, step_ua: float, release_ua: float,
+                             band_ua: float) -> float:
+    """The boosted swing of the gate line followed by the passive tail from release_ua into band_ua."""
+    _positive("release_ua", release_ua)
+    boosted = boosted_rise_ns(gate_cap_ff, swing_mv, drive_ua, step_ua, release_ua)
+    return boosted + passive_tail_ns(gate_cap_ff, fast_cap_ff, gm_us, resistor_kohm, release_ua, band_ua)
