@@ -4,7 +4,7 @@ FUKARA := $(VENV)/bin/fukara
 RECORD := designs/folder4/sized.json
 RING_CELLS := copier4
 
-.PHONY: all install tables sized views netlists rings signoff test predictions study-copier study-comparator clean
+.PHONY: all install tables sized views netlists rings signoff test predictions study-copier study-comparator study-booster clean
 
 all: signoff
 
@@ -45,6 +45,9 @@ study-copier: install
 
 study-comparator: install
 	$(VENV)/bin/python studies/comparator_study.py --jobs 2
+
+study-booster: install
+	$(VENV)/bin/python studies/booster_study.py --jobs 2
 
 clean:
 	rm -rf build

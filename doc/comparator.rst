@@ -195,7 +195,8 @@ Cell bench
 ----------
 
 benches/comparator.sp runs three comparators on the copies of the regulated
-copier (cells/copier4_core.spice and cells/copier4_stage.spice of the record)
+copier (cells/copier4_core.spice of the record and the stage netlist
+benches/regulated/diode.spice)
 with an ideal input current and keep-alive of 2 uA. The taps come from an
 ideal reference of 16 uA through cascoded NMOS sinks of 2 uA units
 (W 4 um / L 4 um with a 4 um / 0.5 um cascode), with 2k + 1 units at

@@ -50,7 +50,8 @@ def test_three_fold_netlist_is_copier3(three_folds):
     assert lines[0][2:] == ["vdd", "vcp", "iin", "icp1", "icp2", "ix"]
     assert lines[-1] == [".ends", "copier3"]
     assert sorted(path.name for path in (work / "cells").iterdir()) == [
-        "comparator.spice", "copier3.spice", "copier3_core.spice"]
+        "comparator.spice", "copier3.spice", "copier3_boost_offset.spice", "copier3_boost_ratio.spice",
+        "copier3_core.spice"]
 
 
 def test_three_fold_layout_is_copier3(three_folds):

@@ -47,7 +47,8 @@ def test_record_names_its_command_and_tables(committed):
     assert committed.made.command == "fukara size folder --folds 4 --fold-current 4u --vdd 1.2"
     assert committed.made.tables == {name: chars.digest(TABLES / name)
                                      for name in ("sg13_lv_pmos.mos_ss.txt", "sg13_lv_pmos.mos_tt.txt",
-                                                  "sg13_lv_nmos.mos_ss.txt", "sg13_lv_nmos.mos_tt.txt")}
+                                                  "sg13_lv_nmos.mos_ss.txt", "sg13_lv_nmos.mos_tt.txt",
+                                                  "sg13_lv_pmos.mos_ff.txt")}
 
 
 def test_missing_nmos_table_is_refused(tmp_path):
@@ -274,3 +275,17 @@ def test_many_folds_are_refused_naming_folds(tmp_path, spans):
     message = refusal(tmp_path, "--folds", str(largest + 10))
     assert message.startswith("folds: ")
     assert f"at most {largest} folds fit" in message
+
+
+def test_booster_that_cannot_be_sized_is_left_out_with_a_note(spans):
+    low, _ = size.fold_current_range(4, 2.0, spans)
+    sized = size.folder(size.Request(4, float(f"{low * 1.001:.6g}"), 1.2, 2.0), TABLES, "test")
+    assert sized.booster is None
+    assert "offset" not in sized.boosters
+    assert any(note.startswith("the offset booster is left out: booster: no sense copy") for note in sized.made.notes)
+
+
+def test_committed_record_holds_both_boosters(committed):
+    assert sorted(committed.boosters) == ["offset", "ratio"]
+    assert committed.booster == "offset"
+    assert committed.made.notes == []

@@ -98,7 +98,7 @@ def size_group():
 @click.option("--out", "out_path", default=None, type=click.Path(path_type=Path),
               show_default="designs/folderN/sized.json for N folds", help="the sizing record to write")
 def size_folder(folds: int, fold_current: str, vdd: float, keep_alive: str, table_dir: Path, out_path: Path | None):
-    """Size the folder's copier, its cascode and its comparator, and write the sizing record."""
+    """Size the folder's copier, its cascode, its comparator and its boosters, and write the sizing record."""
     out_path = out_path or Path(f"designs/folder{folds}/sized.json")
     request = size.Request(folds, _microamps("fold-current", fold_current), vdd,
                            _microamps("keep-alive", keep_alive))
@@ -113,7 +113,10 @@ def size_folder(folds: int, fold_current: str, vdd: float, keep_alive: str, tabl
     table = Table(Column("group", no_wrap=True), "unit W / L (um)", "fingers", "units", "device W / L (um)",
                   "device gate area (um2)")
     comparator = sized.comparator.groups if sized.comparator is not None else {}
-    for name, group in [*sized.groups.items(), *((f"comparator {name}", group) for name, group in comparator.items())]:
+    boosters = [(f"{topology} booster {name}", group) for topology, part in sized.boosters.items()
+                for name, group in part.groups.items()]
+    for name, group in [*sized.groups.items(), *((f"comparator {name}", group) for name, group in comparator.items()),
+                        *boosters]:
         table.add_row(name, f"{group.w_um:g} / {group.l_um:g}", str(group.fingers), str(group.units),
                       f"{group.total_w_um:g} / {group.l_um:g}", f"{group.area_um2:g}")
     console = Console(highlight=False, emoji=False)
@@ -122,6 +125,12 @@ def size_folder(folds: int, fold_current: str, vdd: float, keep_alive: str, tabl
         rc, cc = sized.comparator.rc, sized.comparator.cc
         console.print(f"comparator: {sized.comparator.topology}, RC rppd {rc.w_um:g} / {rc.l_um:g} um, "
                       f"CC cap_cmim {cc.w_um:g} / {cc.l_um:g} um")
+    for topology, part in sized.boosters.items():
+        chosen = ", used by the copier" if topology == sized.booster else ""
+        console.print(f"{topology} booster{chosen}: rppd {part.resistor.w_um:g} / {part.resistor.l_um:g} um, "
+                      f"bias {part.bias_ua:g} uA")
+    for note in sized.made.notes:
+        console.print(f"note: {note}")
     for name, value in sized.predicted.items():
         console.print(f"{name} = {value:g} {unit_of(name)}")
     console.print(f"cells: {netlist.copier_cell(sized)}, written by fukara build folder {out_path}")
@@ -144,11 +153,14 @@ def build_folder(record_path: Path, cells_dir: Path, build_dir: Path | None):
     try:
         record = load(record_path)
         source = record_path.as_posix()
-        # the core and the comparator are not drawn yet, so their cells exist as netlists for the studies only
+        # the core, the boosters and the comparator are not drawn yet, so their cells exist as netlists for the
+        # studies only
         texts = {netlist.copier_cell(record): netlist.copier(record, source),
                  netlist.core_cell(record): netlist.copier_core(record, source)}
         if record.comparator is not None:
             texts[netlist.COMPARATOR_CELL] = netlist.comparator(record, source)
+        for topology in record.boosters:
+            texts[netlist.booster_cell(record, topology)] = netlist.booster(record, topology, source)
         drawing = layout.copier(record)
     except (RecordError, kit.KitError, layout.LayoutError) as error:
         _fail(str(error))

@@ -69,6 +69,71 @@ def _units(lines, name, drain, gate, source, group, bulk=None):
         lines.append(_device(f"{name}_{unit}", drain, gate, source, group, bulk))
 
 
+def booster_cell(record: FolderRecord, topology: str) -> str:
+    return f"copier{record.folds}_boost_{topology}"
+
+
+def booster_ports(topology: str) -> list[str]:
+    ports = ["vdd", "vss", "gate", "fast", "iin", "vbn"]
+    return ports + ["bias"] if topology == "offset" else ports
+
+
+def booster(record: FolderRecord, topology: str, source: str) -> str:
+    """The booster of the record with its input device, the resistor from fast to the gate line and the clamps,
+    for copier_core's gate and fast pins."""
+    if topology not in record.boosters:
+        raise ValueError(f"the sizing record holds no {topology} booster")
+    part = record.boosters[topology]
+    groups = part.groups
+    cell = booster_cell(record, topology)
+    lines = [_header(cell, source), f".subckt {cell} {' '.join(booster_ports(topology))}"]
+
+    # input device, resistor and clamps
+    _units(lines, "Min", "fast", "vbn", "iin", groups["input"])
+    lines.append(f"XRg fast gate vss rppd w={um(part.resistor.w_um)} l={um(part.resistor.l_um)}")
+    _units(lines, "Kdown", "gate", "gate", "fast", groups["clamp"])
+    _units(lines, "Kup", "fast", "fast", "gate", groups["clamp"])
+
+    # the fast copy against the gate copy at x
+    _units(lines, "Pg", "ng", "gate", "vdd", groups["sense"])
+    _units(lines, "Ng", "ng", "ng", "vss", groups["mirror"])
+    _units(lines, "Px", "x", "fast", "vdd", groups["sense"])
+    _units(lines, "Nx", "x", "ng", "vss", groups["compare"])
+    if topology == "offset":
+        _units(lines, "Ob", "bias", "bias", "vss", groups["offset"])
+        _units(lines, "Ox", "x", "bias", "vss", groups["offset"])
+
+    # pull-down: the excess at x mirrored, through a switch that is off at rest
+    _units(lines, "Dx", "x", "x", "vss", groups["excess"])
+    if topology == "offset":
+        # the bias current also caps the drive, so that a fast corner does not slam the gate line
+        _units(lines, "Lpd", "pd", "bias", "pl", groups["limit"])
+        _units(lines, "Mpd", "pl", "x", "vss", groups["pull"])
+    else:
+        _units(lines, "Mpd", "pd", "x", "vss", groups["pull"])
+    _units(lines, "En", "xb", "x", "vss", groups["enable_n"])
+    _units(lines, "Ep", "xb", "x", "vdd", groups["enable_p"])
+    _units(lines, "Spd", "pd", "xb", "gate", groups["switch"], bulk="vdd")
+
+    if topology == "ratio":
+        # the gate copy against the fast copy at y, and the pull-up
+        _units(lines, "Pf", "nf", "fast", "vdd", groups["sense"])
+        _units(lines, "Nf", "nf", "nf", "vss", groups["mirror"])
+        _units(lines, "Py", "y", "gate", "vdd", groups["sense"])
+        _units(lines, "Ny", "y", "nf", "vss", groups["compare"])
+        _units(lines, "Dy", "y", "y", "vss", groups["excess_up"])
+        _units(lines, "My", "z", "y", "vss", groups["turn"])
+        _units(lines, "Dz", "z", "z", "vdd", groups["turn_diode"])
+        _units(lines, "Mpu", "pu", "z", "vdd", groups["pull_up"])
+        _units(lines, "Bn", "yb", "y", "vss", groups["buffer_n"])
+        _units(lines, "Bp", "yb", "y", "vdd", groups["buffer_p"])
+        _units(lines, "Cn", "yen", "yb", "vss", groups["buffer_n"])
+        _units(lines, "Cp", "yen", "yb", "vdd", groups["buffer_p"])
+        _units(lines, "Spu", "pu", "yen", "gate", groups["switch_up"], bulk="vss")
+    lines.append(f".ends {cell}")
+    return "\n".join(lines) + "\n"
+
+
 COMPARATOR_CELL = "comparator"
 COMPARATOR_PORTS = ["vdd", "vss", "in", "b", "bn"]
 

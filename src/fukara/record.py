@@ -86,6 +86,7 @@ class Made(Strict):
     seed: int | None
     trials: int = Field(ge=0)
     tables: dict[str, str]
+    notes: list[str] = Field(default_factory=list, description="what the sizing left out, with the reason")
 
 
 class Passive(Strict):
@@ -112,6 +113,69 @@ class Resistor(Passive):
 
 class Capacitor(Passive):
     model: Literal["cap_cmim"]
+
+
+BOOSTER_GROUPS = {
+    "input": "sg13_lv_nmos", "clamp": "sg13_lv_nmos", "sense": "sg13_lv_pmos", "mirror": "sg13_lv_nmos",
+    "compare": "sg13_lv_nmos", "excess": "sg13_lv_nmos", "pull": "sg13_lv_nmos", "enable_n": "sg13_lv_nmos",
+    "enable_p": "sg13_lv_pmos", "switch": "sg13_lv_pmos",
+}
+# the ratio booster also pulls the gate line up on a falling step, the offset booster sinks a bias current
+RATIO_GROUPS = {
+    "excess_up": "sg13_lv_nmos", "turn": "sg13_lv_nmos", "turn_diode": "sg13_lv_pmos", "pull_up": "sg13_lv_pmos",
+    "buffer_n": "sg13_lv_nmos", "buffer_p": "sg13_lv_pmos", "switch_up": "sg13_lv_nmos",
+}
+OFFSET_GROUPS = {"offset": "sg13_lv_nmos", "limit": "sg13_lv_nmos"}
+
+
+class Booster(Strict):
+    """The copier's booster, cut off at rest. Sense copies of the copier device compare the fast node with the
+    gate line, and the excess of one over the other, past a dead zone, is mirrored onto the gate line. The dead
+    zone is a current ratio (compare units over mirror units) or a bias current (offset)."""
+    topology: Literal["ratio", "offset"]
+    resistor: Resistor
+    bias_ua: float = Field(ge=0, description="the offset booster's bias current, which sets its dead zone")
+    groups: dict[str, DeviceGroup]
+
+    @model_validator(mode="after")
+    def parts(self):
+        wanted = dict(BOOSTER_GROUPS, **(RATIO_GROUPS if self.topology == "ratio" else OFFSET_GROUPS))
+        faults = []
+        for name, model in wanted.items():
+            if name not in self.groups:
+                faults.append((("groups", name), f"missing, the {self.topology} booster needs it"))
+            elif self.groups[name].model != model:
+                faults.append((("groups", name, "model"), f"must be {model}, not {self.groups[name].model}"))
+        for name in self.groups:
+            if name not in wanted:
+                faults.append((("groups", name), f"not a group of the {self.topology} booster"))
+        if faults:
+            raise Faults(faults)
+        mirror, compare = self.groups["mirror"], self.groups["compare"]
+        if (compare.w_um, compare.l_um) != (mirror.w_um, mirror.l_um):
+            faults.append((("groups", "compare"), "must have the mirror's unit W and L, so that their ratio is "
+                                                  "the ratio of their units"))
+        if self.groups["sense"].units != mirror.units:
+            faults.append((("groups", "mirror", "units"), "must equal the sense units, since each sense copy "
+                                                          "feeds a mirror diode of its own size"))
+        if self.topology == "ratio" and not compare.units > mirror.units:
+            faults.append((("groups", "compare", "units"), f"{compare.units} units against {mirror.units} of the "
+                                                           f"mirror leave no dead zone, the ratio must exceed 1"))
+        if self.topology == "offset":
+            if compare.units != mirror.units:
+                faults.append((("groups", "compare", "units"), "must equal the mirror's units, since the offset "
+                                                               "booster's dead zone is its bias current"))
+            if not self.bias_ua > 0:
+                faults.append((("bias_ua",), "must be positive, or the offset booster has no dead zone"))
+        elif self.bias_ua != 0:
+            faults.append((("bias_ua",), "the ratio booster takes no bias current, it must be 0"))
+        if faults:
+            raise Faults(faults)
+        return self
+
+    @property
+    def ratio(self) -> float:
+        return self.groups["compare"].units / self.groups["mirror"].units
 
 
 COMPARATOR_GROUPS = {
@@ -164,9 +228,23 @@ class FolderRecord(Strict):
     keep_alive_ua: float = Field(ge=0)
     groups: dict[str, DeviceGroup]
     comparator: Comparator | None = None
+    boosters: dict[str, Booster] = Field(default_factory=dict)
+    booster: str | None = Field(default=None, description="the booster that the copier uses, a key of boosters")
     targets: dict[str, float]
     predicted: dict[str, float]
     made: Made
+
+    @model_validator(mode="after")
+    def chosen_booster(self):
+        faults = []
+        for name, part in self.boosters.items():
+            if name != part.topology:
+                faults.append((("boosters", name), f"holds the {part.topology} booster, the key must name it"))
+        if self.booster is not None and self.booster not in self.boosters:
+            faults.append((("booster",), f"'{self.booster}' is not a key of boosters"))
+        if faults:
+            raise Faults(faults)
+        return self
 
     @field_validator("kit")
     @classmethod

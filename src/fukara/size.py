@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fukara import chars, kit, predict
-from fukara.record import COMPARATOR_GROUPS, DeviceGroup, FolderRecord, Made, parse
+from fukara.record import BOOSTER_GROUPS, COMPARATOR_GROUPS, OFFSET_GROUPS, RATIO_GROUPS, DeviceGroup, FolderRecord, Made, parse
 
 DEVICE = "sg13_lv_pmos"
 # the copier is judged at the ss corner for headroom and settling, and at tt for mismatch
@@ -32,6 +32,37 @@ L_STEP_UM = 0.05
 # gate lines within this share of the smallest count as equal, and the smallest cascode is taken among them
 GATE_LINE_TOLERANCE = 0.01
 DIGITS = 4
+
+# the boosters of the booster study; the record's copier uses BOOSTER_CHOICE
+BOOSTER_CHOICE = "offset"
+BOOSTER_SENSE_UNITS = 4
+# the ratio booster's compare units against the mirror's, and the offset booster's bias current over one
+# sense group's current at full scale
+BOOSTER_RATIO_UNITS = 5
+BOOSTER_OFFSET_SHARE = 0.25
+# the dead zone in sigmas of the comparison's own mismatch, at 20 uA, tt and the mismatch rows' supply
+BOOSTER_REST_SIGMAS = 4.5
+# the passive loop of gate line and fast node must not ring at ff with res_bcs, which bounds the resistor
+BOOSTER_DAMPING = 1.0
+# fast's capacitance besides the sense copies' gates (input device, input cascode, clamps and half the resistor),
+# from the ac admittance of fast in the booster study at ss and 20 uA
+BOOSTER_FAST_FIXED_FF = 30.0
+# the boosted part of the rise, which sets the drive from the gate line's charge
+BOOSTER_RISE_NS = 14.0
+BOOSTER_SENSE_W_UM = (0.15, 2.0)
+BOOSTER_INPUT_GM_ID = 11.0
+BOOSTER_INPUT_L_UM = 0.3
+# the step that the clamps carry when fast dips, and the fixed groups (W, L in um)
+BOOSTER_STEP_UA = 20.0
+# the offset booster's pull units, which set the taper of its drive below the limit
+BOOSTER_PULL_UNITS = 4
+BOOSTER_FIXED = {
+    "clamp": (1.0, 0.13), "mirror": (0.15, 2.0), "compare": (0.15, 2.0), "excess": (0.3, 0.5), "pull": (0.15, 0.5),
+    "enable_n": (2.0, 0.13), "enable_p": (0.15, 1.0), "switch": (2.0, 0.5), "offset": (0.3, 4.0), "limit": (0.3, 4.0),
+    "excess_up": (0.3, 0.5), "turn": (0.3, 0.5), "turn_diode": (0.6, 0.5), "pull_up": (0.3, 0.5),
+    "buffer_n": (2.0, 0.13), "buffer_p": (0.15, 1.0), "switch_up": (1.0, 0.5),
+}
+WIDTH_STEP_UM = 0.05
 
 # the comparator as chosen by the comparator study: the feedback inverter's current at its trip point at ss,
 # reached by widening its devices at fixed L, and the breakpoint budget's comparator line, which sets RC
@@ -112,6 +143,7 @@ def load_tables(folder: Path) -> dict[str, chars.Table]:
     tables = {section: _load_table(folder, DEVICE, section, "the copier") for section in NEEDED}
     tables["nmos_ss"] = _load_table(folder, "sg13_lv_nmos", "mos_ss", "the comparator")
     tables["nmos_tt"] = _load_table(folder, "sg13_lv_nmos", "mos_tt", "the comparator")
+    tables["mos_ff"] = _load_table(folder, DEVICE, "mos_ff", "the booster")
     return tables
 
 
@@ -282,6 +314,152 @@ def choose(request: Request, copier_list: list[Copier], cascode_list: list[Casco
     return min(near, key=lambda pair: (pair[1].group.area_um2, pair[1].group.l_um, pair[0].gate_line_ss_ff))
 
 
+def width_for_gm_id(table: chars.Table, l_um: float, current_ua: float, gm_id: float) -> float:
+    """The width in um at which a device of length l_um runs at gm_id with current_ua, on a 50 nm step."""
+    low, high = table.current_span(l_um, SATURATION_VDS_V)
+    ends = [table.at_current(l_um, SATURATION_VDS_V, density).gm_id_per_v for density in (low, high)]
+    if not min(ends) <= gm_id <= max(ends):
+        raise SizeError(f"{table.device} at L {l_um:g} um: gm/ID {gm_id:g} lies outside the table's "
+                        f"{min(ends):.3g} to {max(ends):.3g}")
+    # gm/ID falls as the current density grows, so bisect on the log of the density
+    low, high = math.log(low), math.log(high)
+    for _ in range(60):
+        middle = (low + high) / 2
+        if table.at_current(l_um, SATURATION_VDS_V, math.exp(middle)).gm_id_per_v > gm_id:
+            low = middle
+        else:
+            high = middle
+    width = current_ua / math.exp((low + high) / 2)
+    return max(round(round(width / WIDTH_STEP_UM) * WIDTH_STEP_UM, 3), WIDTH_STEP_UM * 3)
+
+
+@dataclass(frozen=True)
+class BoosterSizing:
+    """The figures from which one booster's sense copies, resistor and drive are chosen."""
+    sense_w_um: float
+    sense_ua: float
+    rest_sigma_pct: float
+    dead_zone_mv: float
+    resistor_l_um: float
+    damping_ff: float
+    release_ua: float
+    gate_swing_mv: float
+    drive_ua: float
+    pull_units: int
+    limit_units: int
+
+
+def _booster_group(name: str, w_um: float, l_um: float, units: int = 1) -> DeviceGroup:
+    model = {**BOOSTER_GROUPS, **RATIO_GROUPS, **OFFSET_GROUPS}[name]
+    return DeviceGroup(model=model, w_um=w_um, l_um=l_um, fingers=1, units=units)
+
+
+def booster_sizing(request: Request, record: FolderRecord, tables: dict[str, chars.Table], topology: str,
+                   gate_cap_ff: float) -> BoosterSizing:
+    """Sense copies of the copier's length, as narrow as their mismatch against the dead zone allows at 4 and 20 uA;
+    the longest rppd that keeps the passive loop damped at ff; and the drive that moves the gate line's charge in
+    BOOSTER_RISE_NS, capped by the bias current in the offset booster and set by the pull units in the ratio one."""
+    copier = record.groups["copier"]
+    ss, tt, nmos_ss, nmos_tt = tables["mos_ss"], tables["mos_tt"], tables["nmos_ss"], tables["nmos_tt"]
+    share = BOOSTER_RATIO_UNITS / BOOSTER_SENSE_UNITS - 1 if topology == "ratio" else BOOSTER_OFFSET_SHARE
+    full_density = request.full_scale_ua / copier.total_w_um
+    # the rest points of the study, 4 and 20 uA of signal with Ika
+    rest_densities = [(signal * request.fold_current_ua + request.keep_alive_ua) / copier.total_w_um
+                      for signal in (1, request.folds + 1)]
+    mirror_w, mirror_l = BOOSTER_FIXED["mirror"]
+    compare_units = BOOSTER_RATIO_UNITS if topology == "ratio" else BOOSTER_SENSE_UNITS
+    mirror = _booster_group("mirror", mirror_w, mirror_l, BOOSTER_SENSE_UNITS)
+    compare = _booster_group("compare", mirror_w, mirror_l, compare_units)
+
+    def rest_sigma(sense: DeviceGroup, density: float) -> float:
+        current = density * sense.total_w_um
+        copy_gm_id = tt.at_current(copier.l_um, SATURATION_VDS_V, density).gm_id_per_v
+        mirror_gm_id = nmos_tt.at_current(mirror_l, SATURATION_VDS_V, current / mirror.total_w_um).gm_id_per_v
+        compare_gm_id = nmos_tt.at_current(mirror_l, SATURATION_VDS_V,
+                                           current * compare.units / mirror.units / compare.total_w_um).gm_id_per_v
+        return math.hypot(predict.pair_sigma_pct((sense, copy_gm_id), (sense, copy_gm_id)),
+                          predict.pair_sigma_pct((mirror, mirror_gm_id), (compare, compare_gm_id)))
+
+    for width in _grid(BOOSTER_SENSE_W_UM, WIDTH_STEP_UM):
+        sense = _booster_group("sense", width, copier.l_um, BOOSTER_SENSE_UNITS)
+        full_ua = rest_densities[-1] * sense.total_w_um
+        sigmas = [rest_sigma(sense, density) for density in rest_densities]
+        if topology == "ratio":
+            # the ratio holds its share at every current
+            margins = [share / (BOOSTER_REST_SIGMAS * sigma / 100) for sigma in sigmas]
+        else:
+            # one bias current for every current, share times the copies' current at 20 uA
+            margins = [share * full_ua / (BOOSTER_REST_SIGMAS * sigma / 100 * density * sense.total_w_um)
+                       for sigma, density in zip(sigmas, rest_densities)]
+        if min(margins) >= 1:
+            current, sigma = full_ua, max(sigmas)
+            break
+    else:
+        raise SizeError(f"booster: no sense copy up to {BOOSTER_SENSE_W_UM[1]:g} um keeps the {topology} booster's "
+                        f"dead zone {BOOSTER_REST_SIGMAS:g} sigmas of its mismatch wide")
+    dead_zone = predict.dead_zone_mv(ss, copier.l_um, SATURATION_VDS_V, full_density, 1 + share)
+
+    # the longest rppd that keeps the passive loop damped at ff with res_bcs
+    cold = kit.CORNERS["ff"]
+    ff_point = tables["mos_ff"].at_current(copier.l_um, SATURATION_VDS_V, full_density)
+    gate_ff = predict.gate_line_ff(request.folds, copier, ff_point)
+    gm_ff = ff_point.gm_id_per_v * request.full_scale_ua
+    fast_ff = BOOSTER_FAST_FIXED_FF + ff_point.cgg_per_w_ff_um * sense.total_w_um
+
+    def damping(length: float) -> float:
+        resistor = kit.rppd_kohm(length, RPPD_W_UM, cold.passives, cold.temp)
+        return (fast_ff + gate_ff) / (2 * math.sqrt(gm_ff * resistor * fast_ff * gate_ff * 1e-3))
+
+    length = 1.0
+    if damping(length) < BOOSTER_DAMPING:
+        raise SizeError(f"booster: even {length:g} um of rppd leaves the passive loop under a damping of "
+                        f"{BOOSTER_DAMPING:g} at ff")
+    while damping(length + RPPD_STEP_UM) >= BOOSTER_DAMPING:
+        length += RPPD_STEP_UM
+    hot = kit.CORNERS["ss"]
+    release = predict.release_error_ua(dead_zone, kit.rppd_kohm(length, RPPD_W_UM, "bcs", hot.temp))
+
+    # the drive that moves the gate line's charge in BOOSTER_RISE_NS beside the mean error current
+    full = ss.at_current(copier.l_um, SATURATION_VDS_V, full_density)
+    rest = ss.at_current(copier.l_um, SATURATION_VDS_V, request.keep_alive_ua / copier.total_w_um)
+    swing_mv = 1000 * (full.vgs_v - rest.vgs_v)
+    step_ua = (request.folds + 1) * request.fold_current_ua
+    # a copier that the passive loop alone moves in time still gets one unit of drive
+    drive = gate_cap_ff * swing_mv / BOOSTER_RISE_NS / 1000 - (step_ua + release) / 2
+    if topology == "offset":
+        # the bias current caps the drive, one unit of the limit carrying one bias current
+        pull_units, limit_units = BOOSTER_PULL_UNITS, max(1, math.ceil(drive / (share * current)))
+        drive = limit_units * share * current
+    else:
+        clamp_w, clamp_l = BOOSTER_FIXED["clamp"]
+        clamp_v = nmos_ss.at_current(clamp_l, SATURATION_VDS_V, step_ua / clamp_w).vgs_v
+        dipped = ss.at_vgs(copier.l_um, SATURATION_VDS_V, rest.vgs_v + clamp_v).id_per_w_ua_um * sense.total_w_um
+        unit_share = BOOSTER_FIXED["pull"][0] / BOOSTER_FIXED["excess"][0]
+        pull_units, limit_units = max(1, math.ceil(drive / (dipped * unit_share))), 0
+        drive = pull_units * dipped * unit_share
+    return BoosterSizing(sense.w_um, current, sigma, dead_zone, length, damping(length), release, swing_mv, drive,
+                         pull_units, limit_units)
+
+
+def booster_record(request: Request, record: FolderRecord, tables: dict[str, chars.Table], topology: str,
+                   gate_cap_ff: float) -> dict:
+    """One booster's groups, resistor and bias current."""
+    sizing = booster_sizing(request, record, tables, topology, gate_cap_ff)
+    copier = record.groups["copier"]
+    input_w = width_for_gm_id(tables["nmos_ss"], BOOSTER_INPUT_L_UM, request.full_scale_ua, BOOSTER_INPUT_GM_ID)
+    groups = {"input": _booster_group("input", input_w, BOOSTER_INPUT_L_UM),
+              "sense": _booster_group("sense", sizing.sense_w_um, copier.l_um, BOOSTER_SENSE_UNITS)}
+    units = {"mirror": BOOSTER_SENSE_UNITS, "pull": sizing.pull_units, "pull_up": sizing.pull_units,
+             "limit": sizing.limit_units, "compare": BOOSTER_RATIO_UNITS if topology == "ratio" else BOOSTER_SENSE_UNITS}
+    names = [*BOOSTER_GROUPS, *(RATIO_GROUPS if topology == "ratio" else OFFSET_GROUPS)]
+    for name in names:
+        if name not in groups:
+            groups[name] = _booster_group(name, *BOOSTER_FIXED[name], units.get(name, 1))
+    bias = BOOSTER_OFFSET_SHARE * sizing.sense_ua if topology == "offset" else 0.0
+    return {"topology": topology, "resistor": {"model": "rppd", "w_um": RPPD_W_UM, "l_um": sizing.resistor_l_um},
+            "bias_ua": _round(bias), "groups": {name: group.model_dump() for name, group in groups.items()}}
+
+
 def _group(model: str, w_um: float, l_um: float) -> DeviceGroup:
     return DeviceGroup(model=model, w_um=w_um, l_um=l_um, fingers=1, units=1)
 
@@ -388,7 +566,35 @@ def predictions(request: Request, record: FolderRecord, tables: dict[str, chars.
             figures[f"{name}_err_{tag}_tt_ua"] = predict.copy_error_ua(branch)
     if record.comparator is not None:
         figures.update(comparator_predictions(request, record, tables))
+    for topology in record.boosters:
+        figures.update(booster_predictions(request, record, tables, topology, gate_ss))
     return {name: _round(value) for name, value in figures.items()}
+
+
+def booster_predictions(request: Request, record: FolderRecord, tables: dict[str, chars.Table], topology: str,
+                        gate_cap_ff: float) -> dict[str, float]:
+    """The booster's dead zone and release error at ss with res_bcs, and IX's rise at ss as the boosted part plus
+    the passive tail from the release error, with res_wcs."""
+    sizing = booster_sizing(request, record, tables, topology, gate_cap_ff)
+    copier = record.groups["copier"]
+    hot = kit.CORNERS["ss"]
+    point = tables["mos_ss"].at_current(copier.l_um, SATURATION_VDS_V, request.full_scale_ua / copier.total_w_um)
+    fast = BOOSTER_FAST_FIXED_FF + point.cgg_per_w_ff_um * sizing.sense_w_um * BOOSTER_SENSE_UNITS
+    resistor = kit.rppd_kohm(sizing.resistor_l_um, RPPD_W_UM, hot.passives, hot.temp)
+    release = predict.release_error_ua(sizing.dead_zone_mv, resistor)
+    step = (request.folds + 1) * request.fold_current_ua
+    rise = predict.rise_settling_boosted_ns(gate_cap_ff, fast, point.gm_id_per_v * request.full_scale_ua, resistor,
+                                            sizing.gate_swing_mv, sizing.drive_ua, step, release, SETTLING_BAND_UA)
+    return {
+        f"booster_{topology}_dead_zone_ss_mv": sizing.dead_zone_mv,
+        f"booster_{topology}_release_ss_bcs_ua": sizing.release_ua,
+        f"booster_{topology}_release_ss_ua": release,
+        f"booster_{topology}_sense_ua": sizing.sense_ua,
+        f"booster_{topology}_rest_sigma_pct": sizing.rest_sigma_pct,
+        f"booster_{topology}_drive_ua": sizing.drive_ua,
+        f"booster_{topology}_fast_cap_ss_ff": fast,
+        f"booster_{topology}_rise_ss_ns": rise,
+    }
 
 
 def out1_cap_ff(tables: dict[str, chars.Table], section: str, groups: dict[str, DeviceGroup],
@@ -454,6 +660,18 @@ def folder(request: Request, table_folder: Path, command: str) -> FolderRecord:
                      seed=None, trials=0,
                      tables={table.path.name: chars.digest(table.path) for table in tables.values()}).model_dump(),
     }
+    record = parse(data)
+    gate_cap = predict.gate_line_ff(request.folds, record.groups["copier"], tables["mos_ss"].at_current(
+        record.groups["copier"].l_um, SATURATION_VDS_V, request.full_scale_ua / record.groups["copier"].total_w_um))
+    # an arrangement that cannot be sized at this request is left out with a note, and a copier whose chosen
+    # booster is left out stays passive
+    data["boosters"] = {}
+    for topology in ("ratio", "offset"):
+        try:
+            data["boosters"][topology] = booster_record(request, record, tables, topology, gate_cap)
+        except SizeError as error:
+            data["made"]["notes"].append(f"the {topology} booster is left out: {error}")
+    data["booster"] = BOOSTER_CHOICE if BOOSTER_CHOICE in data["boosters"] else None
     record = parse(data)
     data["predicted"] = predictions(request, record, tables)
     return parse(data)
