@@ -29,6 +29,8 @@ SPREAD_SECTIONS = ("wcs", "typ", "bcs")
 EDGE_CORNERS = ("ss", "ff")
 MISMATCH_RUNS = {"m40": (1, 40), "m200": (1001, 200)}
 EDGE_SAMPLES = (1, 40)
+# the edge cases' samples run a few to a deck, so that each deck ends well inside spice's hang guard
+EDGE_CHUNK = 4
 # the edge stimulus: one window a counted edge, 400 ns apart, and the 5 MHz sine at the end
 HOLD_S, EDGE_S, SINE_HZ, SINE_PERIODS = 200e-9, 100e-12, 5e6, 3
 
@@ -190,10 +192,9 @@ def edge_run(rec, topology, corner, build, edges):
     return found
 
 
-def edge_match_run(rec, topology, build, edges):
+def edge_match_run(rec, topology, build, edges, first, samples):
     text_stimulus, windows, sine, half = edges
-    first, samples = EDGE_SAMPLES
-    folder = run_folder(build, topology, "edges_match")
+    folder = run_folder(build, topology, f"edges_match_{first}")
     text, bias = instance(rec, topology)
     files = {"copier4_core.spice": (ROOT / "cells/copier4_core.spice").read_text(),
              "booster.spice": booster_text(rec, topology), "booster_instance.spice": text + (
@@ -211,6 +212,18 @@ def edge_match_run(rec, topology, build, edges):
             worst[name] = max(worst.get(name, value), value)
     worst["toggling_samples_m"] = toggles
     return worst
+
+
+def merged(parts: list[dict[str, float]]) -> dict[str, float]:
+    """The worst of each figure over the chunks of the edge cases' samples, and the sum of the toggling samples."""
+    found = {}
+    for part in parts:
+        for name, value in part.items():
+            if name == "toggling_samples_m":
+                found[name] = found.get(name, 0) + value
+            else:
+                found[name] = max(found.get(name, value), value)
+    return found
 
 
 def match_run(rec, topology, name, build):
@@ -250,7 +263,10 @@ def main() -> int:
         for t in arrangements:
             edges = stimulus(rec.predicted[f"booster_{t}_release_ss_bcs_ua"])
             work += [(f"{t} edges {c}", edge_run, (rec, t, c, build, edges)) for c in EDGE_CORNERS]
-            work.append((f"{t} edges mismatch", edge_match_run, (rec, t, build, edges)))
+            first, count = EDGE_SAMPLES
+            work += [(f"{t} edges mismatch {seed}", edge_match_run,
+                      (rec, t, build, edges, seed, min(EDGE_CHUNK, first + count - seed)))
+                     for seed in range(first, first + count, EDGE_CHUNK)]
     if "match" in parts:
         work += [(f"{t} {n}", match_run, (rec, t, n, build)) for t in [*arrangements, PASSIVE]
                  for n in MISMATCH_RUNS]
@@ -264,6 +280,12 @@ def main() -> int:
         results = list(pool.map(one, work))
     figures = {}
     samples = {name: value for name, value, _ in results if isinstance(value, list)}
+    chunks = {}
+    for name, value, _ in results:
+        if " edges mismatch " in name:
+            chunks.setdefault(name.rsplit(" ", 1)[0], []).append(value)
+    results = [item for item in results if " edges mismatch " not in item[0]]
+    results += [(name, merged(parts), 0.0) for name, parts in chunks.items()]
     for name, value, seconds in results:
         if isinstance(value, list):
             continue
