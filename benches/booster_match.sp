@@ -2,7 +2,6 @@ booster study: IX's error and the booster's outputs at rest over mismatch sample
 .param ika=2u ibias=0
 .include copier4_core.spice
 .include booster.spice
-.include booster_instance.spice
 Vdd vdd 0 {vdd}
 Vb vb 0 {vdd}
 Vcp vcp 0 {vdd-0.72}
@@ -16,6 +15,8 @@ Vc2 icp2 0 {vdd/2}
 Vc3 icp3 0 {vdd/2}
 Vix ix 0 {vdd/2+0.08}
 Xcore vdd vcp gate fast icp1 icp2 icp3 ix copier4_core
+* the booster comes after the copier, so that the copier's devices draw the same mismatch with and without it
+.include booster_instance.spice
 .save i(vin) i(vix) @n.xb.xspd_1.nsg13_lv_pmos[ids] @n.xb.xspu_1.nsg13_lv_nmos[ids]
 .control
 * one line a sample: seed, then IX's error in uA and the outputs in nA at 4 and at 20 uA
@@ -35,6 +36,10 @@ while k lt samples
   if pullup
     let up4 = 1e9 * abs(@n.xb.xspu_1.nsg13_lv_nmos[ids])
   end
+  * each op makes a plot of its own, so the figures at 4 uA are kept in control variables
+  set err4_v = "$&err4"
+  set pull4_v = "$&pull4"
+  set up4_v = "$&up4"
   alter isig dc = 20u
   op
   let err20 = 1e6 * (i(vix) - i(vin))
@@ -46,7 +51,7 @@ while k lt samples
   if pullup
     let up20 = 1e9 * abs(@n.xb.xspu_1.nsg13_lv_nmos[ids])
   end
-  echo "sample $&seed $&err4 $&pull4 $&up4 $&err20 $&pull20 $&up20" >> samples.txt
+  echo "sample $&seed $err4_v $pull4_v $up4_v $&err20 $&pull20 $&up20" >> samples.txt
   let k = k + 1
 end
 .endc

@@ -124,6 +124,8 @@ class Window:
     name: str
     start: float
     end: float
+    # the input stops moving here, after a ramp's end; IX's ripple is read from here or the last release
+    still: float | None = None
 
 
 def edge_figures(path: Path, up: Path | None, windows: list[Window], sine: Window, half_period: float,
@@ -149,7 +151,9 @@ def edge_figures(path: Path, up: Path | None, windows: list[Window], sine: Windo
             toggles += edge.toggling
             if edge.last_release is not None:
                 releases.append(edge.last_release)
-        start = max(releases) if releases else window.end - QUIET_S
+        start = max([*releases, window.still or window.start]) if releases else window.end - QUIET_S
+        if start >= window.end:
+            raise measure.MeasureError(f"{path.name}: the booster lets go at the end of window {window.name}")
         figures[f"{window.name}_ripple_{tag}_ua"] = measure.ripple(time, ix, start, window.end)
     count = round((sine.end - sine.start) / half_period)
     for name, current in outputs.items():

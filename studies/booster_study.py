@@ -114,10 +114,10 @@ def stimulus(handover_ua: float) -> tuple[str, list[booster_post.Window], booste
         ramp = 20.0 / slope * 1e-9
         start = now + 50e-9
         go(20.0, start, ramp)
-        windows.append(booster_post.Window(f"ramp{slope:g}", start, start + ramp + HOLD_S))
+        windows.append(booster_post.Window(f"ramp{slope:g}", start, start + ramp + HOLD_S, start + ramp))
         go(0.0, start + ramp + HOLD_S, ramp)
         windows.append(booster_post.Window(f"rampback{slope:g}", start + ramp + HOLD_S,
-                                           start + 2 * ramp + 2 * HOLD_S))
+                                           start + 2 * ramp + 2 * HOLD_S, start + 2 * ramp + HOLD_S))
         now = start + 2 * ramp + 2 * HOLD_S
     sine_start = now + 100e-9
     stop = sine_start + SINE_PERIODS / SINE_HZ
@@ -129,8 +129,21 @@ def stimulus(handover_ua: float) -> tuple[str, list[booster_post.Window], booste
     return text, windows, booster_post.Window("sine", sine_start, stop), 0.5 / SINE_HZ
 
 
+POST_ONLY = False
+
+
 def run_folder(build: Path, *parts: str) -> Path:
     return build.joinpath(*parts)
+
+
+def simulate(deck: str, folder: Path, corner: kit.Corner, files: dict[str, str], **options) -> dict[str, float]:
+    """spice.run, or with --post-only the figures that an earlier run printed into the folder's deck.out."""
+    if POST_ONLY:
+        log = folder / "deck.out"
+        if not log.exists():
+            raise SystemExit(f"--post-only: {folder} holds no earlier run")
+        return spice.figures_of(log.read_text(), folder)
+    return spice.run(deck, folder, corner, files, **options)
 
 
 def main_run(rec, topology, corner, build):
@@ -140,7 +153,7 @@ def main_run(rec, topology, corner, build):
              "booster.spice": booster_text(rec, topology) if topology != PASSIVE else "* no booster\n",
              "booster_instance.spice": text}
     deck = (ROOT / "benches/booster.sp").read_text().replace("ibias=0", f"ibias={bias:g}", 1)
-    found = spice.run(deck, folder, CORNERS[corner], files)
+    found = simulate(deck, folder, CORNERS[corner], files)
     for cap, tag in booster_post.SOURCE_CAPS.items():
         found.update(booster_post.step_figures(folder / f"step_{cap}.txt", tag))
         found.update(booster_post.load_figures(folder / f"load_{cap}.txt", tag))
@@ -154,7 +167,7 @@ def main_run(rec, topology, corner, build):
     if topology != PASSIVE and corner == "ss":
         fast = (ROOT / "benches/booster_fast.sp").read_text().replace("ibias=0", f"ibias={bias:g}", 1)
         fast = fast.replace("vfast=0.5", f"vfast={found['fast_20u_mv'] / 1000:.6g}", 1)
-        found.update(spice.run(fast, run_folder(build, topology, "fast"), CORNERS[corner], files))
+        found.update(simulate(fast, run_folder(build, topology, "fast"), CORNERS[corner], files))
     return found
 
 
@@ -166,7 +179,7 @@ def spread_run(rec, topology, drive, corner_name, section, build):
     files = {"copier4_core.spice": (ROOT / "cells/copier4_core.spice").read_text(),
              "booster.spice": booster_text(rec, topology, drives(rec, topology)[drive]), "booster_instance.spice": text}
     deck = (ROOT / "benches/booster_spread.sp").read_text().replace("ibias=0", f"ibias={bias:g}", 1)
-    spice.run(deck, folder, corner, files)
+    simulate(deck, folder, corner, files)
     trace = booster_post.measure.read_wrdata(folder / "step.txt", 2)
     time_s = trace.time
     source, ix = booster_post.microamps(trace.columns)
@@ -184,7 +197,7 @@ def edge_run(rec, topology, corner, build, edges):
              "booster_stimulus.spice": text_stimulus}
     deck = (ROOT / "benches/booster_edges.sp").read_text().replace("ibias=0", f"ibias={bias:g}", 1)
     deck = deck.replace("{stop}", "$&stop")
-    spice.run(deck, folder, CORNERS[corner], files)
+    simulate(deck, folder, CORNERS[corner], files)
     found = {}
     for cap, tag in booster_post.SOURCE_CAPS.items():
         up = folder / f"edges_up_{cap}.txt" if topology == "ratio" else None
@@ -202,7 +215,7 @@ def edge_match_run(rec, topology, build, edges, first, samples):
              "booster_stimulus.spice": text_stimulus}
     deck = (ROOT / "benches/booster_edges_match.sp").read_text().replace("ibias=0", f"ibias={bias:g}", 1)
     deck = deck.replace("{stop}", "$&stop")
-    spice.run(deck, folder, kit.CORNERS["tt"], files, vdd=kit.CORNERS["ss"].vdd, mismatch=True)
+    simulate(deck, folder, kit.CORNERS["tt"], files, vdd=kit.CORNERS["ss"].vdd, mismatch=True)
     worst, toggles = {}, 0
     for seed in range(first, first + samples):
         up = folder / f"edges_up_seed{seed}.txt" if topology == "ratio" else None
@@ -234,8 +247,9 @@ def match_run(rec, topology, name, build):
              "booster.spice": booster_text(rec, topology) if topology != PASSIVE else "* no booster\n",
              "booster_instance.spice": text + f".csparam samples = {samples}\n.csparam first = {first}\n"}
     deck = (ROOT / "benches/booster_match.sp").read_text().replace("ibias=0", f"ibias={bias:g}", 1)
-    (folder / "samples.txt").unlink(missing_ok=True)
-    spice.run(deck, folder, kit.CORNERS["tt"], files, vdd=kit.CORNERS["ss"].vdd, mismatch=True)
+    if not POST_ONLY:
+        (folder / "samples.txt").unlink(missing_ok=True)
+    simulate(deck, folder, kit.CORNERS["tt"], files, vdd=kit.CORNERS["ss"].vdd, mismatch=True)
     return booster_post.read_samples(folder / "samples.txt")
 
 
@@ -246,7 +260,11 @@ def main() -> int:
     parser.add_argument("--arrangements", default=",".join(ARRANGEMENTS))
     parser.add_argument("--parts", default="main,spread,edges,match")
     parser.add_argument("--corners", default=",".join(CORNERS), help="the corners of the main runs")
+    parser.add_argument("--post-only", action="store_true",
+                        help="compute the figures from the run folders of an earlier run, without simulating")
     arguments = parser.parse_args()
+    global POST_ONLY
+    POST_ONLY = arguments.post_only
     rec = load_record()
     arrangements = arguments.arrangements.split(",")
     parts = arguments.parts.split(",")

@@ -249,3 +249,17 @@ def test_rise_comparison_catches_a_factor_of_two(rise):
     rec, bench = rise
     for wrong in (2 * rec.predicted["booster_offset_rise_ss_ns"], rec.predicted["booster_offset_rise_ss_ns"] / 2):
         assert not 1 / MISS <= wrong / bench <= MISS
+
+
+def test_ripple_after_a_ramp_starts_where_the_input_stops(tmp_path):
+    time = [k * 1e-9 for k in range(1001)]
+    # ix rises with the ramp to 300 ns and then holds; the pull-down lets go at 200 ns, inside the ramp
+    ix = [1e-6 * min(t * 1e9, 300.0) / 100 for t in time]
+    pull = [1e-6 if 100e-9 <= t < 200e-9 else 0.0 for t in time]
+    write_trace(tmp_path / "edges.txt", time, [0.0] * len(time), ix, pull)
+    ramp = booster_post.Window("ramp", 50e-9, 600e-9, 300e-9)
+    step = booster_post.Window("step", 50e-9, 600e-9)
+    figures = booster_post.edge_figures(tmp_path / "edges.txt", None, [ramp, step], SINE, 100e-9, "t")
+    assert figures["ramp_ripple_t_ua"] == pytest.approx(0.0, abs=1e-9)
+    # read from the release, the ripple takes in the last 1 uA of the ramp
+    assert figures["step_ripple_t_ua"] == pytest.approx(1.0, abs=1e-3)
