@@ -72,9 +72,9 @@ device tables (doc/chars.rst). ``make sized`` runs that command.
 
 All copier outputs have the size of the input device, as the budget of the
 breakpoint error requires. The keep-alive current Ika is 2 uA, and the copier
-input of the drawn copier4 is not regulated yet (the record's regulated_input is
-false). The record also holds the regulated input chosen by the copier study,
-section Regulated input, which is not drawn yet.
+input of the drawn copier4 is not boosted yet. The record also holds the two
+boosters of the booster study (section Booster), and names the offset booster
+as the copier's. Neither is drawn yet.
 
 Sizing from the tables
 ----------------------
@@ -960,8 +960,8 @@ cells/copier4_core.spice.
      - Netlist
      - Circuit
    * - diode sense
-     - cells/copier4_stage.spice, written by ``fukara build`` from the
-       sizing record
+     - benches/regulated/diode.spice (cell diode_stage), the netlist that
+       ``fukara build`` wrote from the sizing record of the first attempt
      - a cascoded PMOS diode of two units at the fast node carries the bias
        current and any error current, a cascoded copy of one unit feeds a
        wide-swing NMOS mirror of one unit in and four out, and its output
@@ -1231,7 +1231,8 @@ output cascodes' sources, and IX errs by 0.24 to 0.25 uA.
 Choice
 ~~~~~~
 
-The diode sense stage is chosen, and the sizing record holds it. At ss it
+The diode sense stage was chosen, and the sizing record held it until the
+booster replaced it (section Booster). At ss it
 keeps 58.1 degrees at 20 uA with no source capacitance where the follower
 keeps 48.5 degrees, settles IX in 17.5 ns where the follower takes 21.4 ns,
 draws 16.5 uA at ff and 1.2 V against 18.1 uA, and errs by 0.07 uA or less at
@@ -1240,11 +1241,11 @@ loop, between its follower and its shunt, adds the lag of a second node at
 the same bias current, which the diode avoids. The cause of its larger error
 was not isolated.
 
-The stage's groups in the sizing record are sized by ``fukara size`` from the
-tables, each unit at a gm/ID at ss with its own current at balance (the bias
-unit of 3 uA, or half of it in the sense diode, its copy and the mirror).
+The stage's groups were sized by ``fukara size`` from the tables, each unit at
+a gm/ID at ss with its own current at balance (the bias unit of 3 uA, or half
+of it in the sense diode, its copy and the mirror).
 
-.. list-table:: The regulated input in the sizing record
+.. list-table:: The regulated input as the sizing record held it
    :header-rows: 1
    :widths: 22 14 16 12 36
 
@@ -1310,10 +1311,9 @@ unit of 3 uA, or half of it in the sense diode, its copy and the mirror).
      - 1 for each pull-up unit
      - 11.75
 
-The record's gain k is the copy's units over the sense's times the mirror's
-output units over its input units, and the pull-up must hold k bias units, or
-the gate line would balance at another current in the sense diode. The record
-refuses a stage whose counts break either rule.
+The gain k is the copy's units over the sense's times the mirror's output
+units over its input units, and the pull-up must hold k bias units, or the
+gate line would balance at another current in the sense diode.
 
 Loop estimate
 ~~~~~~~~~~~~~
@@ -1323,7 +1323,8 @@ one pole g / C for each fast node inside it, where g is gm/ID times the
 node's bias current. The crossover solves a loop gain of 1, and the margin is
 90 degrees less the phase of the poles there. tests/test_copier_study.py
 takes gm/ID of the input device and the gate line from the sizing record,
-gm/ID of the sense diode and the mirror from the sizing targets, and the
+gm/ID of the sense diode and the mirror from the targets that the stage was
+sized to, which the test module holds since the stage left the record, and the
 capacitances of the fast node and the mirror's input node from their ac
 admittance at 100 MHz (tests/cases/copier4_stage_loop.sp, at ss and 22 uA),
 and compares the estimate with the loop gain of the same deck. It fails when
@@ -1415,3 +1416,672 @@ A stage whose balance is set by devices large enough for the budget (about
 would put more than a picofarad on the mirror's input node. The next attempt must therefore take
 the stage's bias current out of the copier's input device, or trim it, and
 is recorded in signoff/pending with these figures.
+
+Booster
+-------
+
+The regulated input of the first attempt is ruled out by its own offset. Its
+class-A stage balances the sense diode's bias against a 1:4 mirror of
+minimum-size devices, so the mismatch of that mirror lands on the copier's
+input and moves every copy and every breakpoint together, by 0.67 uA sigma
+over 40 samples at tt and 1.08 V. Larger mirror devices would lower the
+offset only as fast as they load the mirror's node, so no sizing of such a
+stage brings the offset near the 0.03 uA that the breakpoint budget leaves.
+The copier therefore stays a passive diode-connected mirror at DC, and a
+booster that is cut off at rest drives its gate line while the error is
+large. The booster carries no current into the gate line or into the fast
+node at rest, so IX's DC error is the passive copier's own.
+
+Circuit
+~~~~~~~
+
+The booster cell holds the copier's input device, the resistor that joins
+the fast node to the gate line, two clamps and the booster. It connects to the
+pins gate and fast of copier4_core. The input device is an NMOS
+common-gate device whose source is the pin iin and whose drain is the fast
+node. The rppd resistor carries no DC current, since only gates hang on the
+gate line, so at rest the gate line sits at the fast node's voltage and the
+copier is the diode-connected mirror. During a step the error current of
+the input device flows through the resistor, and the gate line moves away
+from the fast node by the resistor's drop. Two NMOS diodes, one each way
+between the fast node and the gate line, limit that drop to about one
+threshold. At rest they carry nothing, because both of their ends sit at the
+same voltage.
+
+The booster compares the two ends of the resistor through sense copies of
+the copier device, each four units of the copier's length. One copy has its
+gate on the gate line and feeds an NMOS diode, the other has its gate on the
+fast node and feeds the comparison node x, where a mirror of the diode sinks
+the gate copy's current. Past a dead zone the excess of the fast copy over
+the gate copy flows into an excess diode at x, and a mirror of that diode
+pulls the gate line down through a PMOS switch. An inverter on x drives the
+switch's gate, so that at rest the switch sees the supply on its gate and
+the gate line on its source and carries a few femtoamperes at ss and under
+a picoampere at ff, 1.2 V and 125 C.
+
+.. list-table:: Booster arrangements
+   :header-rows: 1
+   :widths: 14 30 56
+
+   * - Arrangement
+     - Netlist
+     - Dead zone and drive
+   * - ratio
+     - cells/copier4_boost_ratio.spice
+     - the plan's arrangement: the mirror at x sinks 5/4 of the gate copy's
+       current, so the pull-down conducts once the fast copy carries a
+       quarter more. A second comparison in the other sense drives a
+       PMOS pull-up through a second mirror and a switch, for the falling
+       step. The drive is the excess, mirrored.
+   * - offset
+     - cells/copier4_boost_offset.spice
+     - the project's own choice: the mirror at x sinks the gate copy's
+       current one to one, and a sink of the bias current on the pin bias
+       sets the dead zone. The same bias, mirrored, limits the pull-down's
+       current, so the drive tapers with the excess and never passes 15
+       bias currents. It has no pull-up, and the falling step is passive.
+
+.. list-table:: Pins of the booster cells
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Kind
+     - Meaning
+   * - vdd, vss
+     - supply
+     - the booster's supply, kept apart from the copier's on the benches so
+       that its current can be read
+   * - gate
+     - analog
+     - the copier's gate line, pin gate of copier4_core
+   * - fast
+     - analog
+     - the input cascode's drain, pin fast of copier4_core
+   * - iin
+     - analog input
+     - the source of the input device, the folder's input pin
+   * - vbn
+     - bias
+     - gate of the input device, 0.75 V from an ideal source on the benches
+   * - bias
+     - bias
+     - offset booster only: a current into the pin sets the dead zone and
+       the drive limit, 0.491 uA from an ideal source on the benches until
+       the bias cell provides it
+
+Sizes
+~~~~~
+
+``fukara size folder`` writes both boosters into the sizing record
+(designs/folder4/sized.json, section boosters), names the offset booster as
+the copier's, and ``fukara build`` writes their netlists. The sense copies,
+the resistor and the drive come from the tables. The other groups are fixed
+sizes chosen in the study.
+
+.. list-table:: The offset booster in the sizing record
+   :header-rows: 1
+   :widths: 16 10 16 8 50
+
+   * - Group
+     - Type
+     - Unit W / L
+     - Units
+     - Reason
+   * - input
+     - NMOS
+     - 3.8 um / 0.3 um
+     - 1
+     - gm/ID 11 at ss with 22 uA, as in the first attempt
+   * - sense
+     - PMOS
+     - 0.5 um / 1.4 um
+     - 4
+     - the narrowest copy whose comparison keeps the dead zone 4.5 sigma of
+       its own mismatch wide at 4 and at 20 uA (8.5 % sigma of the copy
+       current at 4 uA, from the kit's mismatch model at tt)
+   * - mirror, compare
+     - NMOS
+     - 0.15 um / 2 um
+     - 4 and 4
+     - long and narrow, so that their current mismatch stays near that of
+       the copies while the diode node remains fast
+   * - offset
+     - NMOS
+     - 0.3 um / 4 um
+     - 1, and 1 for the reference diode
+     - the bias current, 0.25 of the copy current at 20 uA, so 0.491 uA
+   * - excess
+     - NMOS
+     - 0.3 um / 0.5 um
+     - 1
+     - the diode that takes the excess at x
+   * - pull
+     - NMOS
+     - 0.15 um / 0.5 um
+     - 4
+     - the taper of the drive below its limit
+   * - limit
+     - NMOS
+     - 0.3 um / 4 um
+     - 15
+     - one bias current a unit, 7.37 uA, the drive that moves the gate
+       line's charge (1243 fF over 198 mV at ss) in 14 ns beside the mean
+       error current
+   * - enable_n, enable_p, switch
+     - NMOS, PMOS, PMOS
+     - 2 / 0.13, 0.15 / 1 and 2 / 0.5 um
+     - 1 each
+     - an inverter of low trip point and the switch it drives
+   * - clamp
+     - NMOS
+     - 1 um / 0.13 um
+     - 1 each way
+     - limits the fast node's dip to about one threshold
+   * - resistor
+     - rppd
+     - 0.5 um / 59 um
+     - 1
+     - the longest resistor that keeps the passive loop of gate line and
+       fast node at a damping of 1 at ff with res_bcs (33.8 kOhm at ss with
+       res_wcs, 27.7 kOhm with res_bcs)
+
+The ratio booster has the same fixed groups. Its ratio costs a wider sense
+copy, 1.45 um, because the ratio's margin is relative and must hold at
+4 uA, where the copies' gm/ID is highest. Its fast node therefore carries
+about three times the capacitance, and the damping rule gives it 33 um of
+rppd. The drive rule gives it one pull unit, and its pull-up path has the
+pull-down's sizes.
+
+The passive loop is the second-order loop of the gate line CG and the fast
+node Cf joined by the resistor R, whose characteristic polynomial is
+R Cf CG s^2 + (Cf + CG) s + gm. The record's resistor is the longest on a
+1 um grid for which (Cf + CG) / (2 sqrt(gm R Cf CG)) is at least 1 at ff with
+res_bcs, with Cf the copies' gate capacitance from the tables plus 30 fF for
+the input device, the input cascode, the clamps and half the resistor. The
+study's admittance of the fast node gives 44.3 fF for the offset booster at
+ss, against 52.2 fF in the record.
+
+Study bench
+~~~~~~~~~~~
+
+``make study-booster`` runs studies/booster_study.py on the committed
+netlists. Every deck holds copier4_core with its copies at vdd / 2 and ix at
+vdd / 2 + 80 mV, an ideal input sink of the signal plus 2 uA of Ika and the
+booster's bias from ideal sources. The passive copier is the same bench with
+the offset booster's input device and resistor and nothing else.
+
+.. list-table:: Decks of the booster study
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Deck
+     - What it runs
+   * - benches/booster.sp
+     - at one corner: IX's error, the booster's supply and outputs and the
+       pin's voltage at 0, 4 and 20 uA; the 0 to 20 uA step with 100 ps
+       edges, 0 and 0.5 pF on iin, ix held and through 10 kOhm to vdd / 2;
+       the 5 ns ramp; 0.2 uA steps at 2 and at 20 uA; and a 1.2 us run for
+       IX's level 200 ns and 1 us after the rising edge
+   * - benches/booster_fast.sp
+     - the fast node's capacitance at 20 uA, from its admittance at 100 MHz
+   * - benches/booster_spread.sp
+     - the step alone, for the spread table
+   * - benches/booster_edges.sp, booster_edges_match.sp
+     - the edge stimulus at one corner, and over 40 mismatch samples (seeds
+       1 to 40) at tt and 1.08 V
+   * - benches/booster_match.sp
+     - IX's error and the booster's outputs at 4 and at 20 uA over 40
+       samples (seeds 1 to 40) and 200 samples (seeds 1001 to 1200) at tt
+       and 1.08 V. The booster is placed after the copier, so that the
+       copier's devices draw the same mismatch with the booster and without
+       it, and the passive copier runs on the same seeds
+   * - tests/cases/booster_dead_zone.sp
+     - the offset booster open loop at ss with res_bcs: the gate line held
+       at its voltage at 20 uA and the fast node swept below it, for the
+       dead zone at which the pull-down passes 0.1 uA
+
+benches/booster_post.py computes the figures. Settling is counted from the
+50 % point of the input edge to the last time IX lies outside 0.16 uA of its
+final value, the mean of the last 20 ns of the level. A booster output is on
+above 0.1 uA and off again below 0.02 uA. The hand-over error is IX's error
+at the pull-down's last release on the ramp, less its final error. The edge
+stimulus holds steps of 1.2 and 2 times the record's release error (1.045 uA
+for the offset booster, 1.86 uA for the ratio) up from 0 and down from
+20 uA, ramps of 0.1 and 0.3 uA/ns up and down, and three periods of the
+5 MHz sine from 0 to 20 uA. For each edge it counts the on intervals of each
+output and IX's peak-to-peak from the last release (or from the end of a
+ramp) to the end of the window. An output that is on in the last 50 ns of a
+window, or more than twice in one half period of the sine, counts as
+toggling.
+
+Results
+~~~~~~~
+
+Every figure of this section is from ``make study-booster`` at commit
+792c7b1, which took 2085 s of wall time with 2 jobs for 174 runs. The passive
+copier is listed beside the boosters.
+
+.. list-table:: IX's settling into 0.16 uA at ss, ideal source unless stated
+   :header-rows: 1
+
+   * - Figure
+     - offset
+     - ratio
+     - passive
+   * - rise, 0 pF
+     - 24.3 ns
+     - 36.3 ns
+     - 35.6 ns
+   * - rise, 0.5 pF
+     - 43.2 ns
+     - 44.5 ns
+     - 47.4 ns
+   * - rise, ix through 10 kOhm, 0 and 0.5 pF
+     - 24.3 and 43.6 ns
+     - 36.5 and 44.7 ns
+     - 35.9 and 47.7 ns
+   * - fall, 0 and 0.5 pF
+     - 72.4 and 75.2 ns
+     - 78.9 and 86.7 ns
+     - 71.7 and 74.7 ns
+   * - IX's overshoot of its final value, 0 and 0.5 pF
+     - 0.42 and 2.99 uA
+     - 0.95 and 1.31 uA
+     - 0 and 1.60 uA
+   * - rise on the 5 ns ramp, from its midpoint, 0 and 0.5 pF
+     - 24.4 and 43.2 ns
+     - 36.4 and 44.5 ns
+     -
+
+.. list-table:: Rise with 0 pF and IX's overshoot at every corner
+   :header-rows: 1
+
+   * - Corner
+     - offset
+     - ratio
+     - passive
+   * - tt
+     - 24.8 ns, 2.54 uA
+     - 30.2 ns, 1.60 uA
+     - 30.3 ns, 0
+   * - ss
+     - 24.3 ns, 0.42 uA
+     - 36.3 ns, 0.95 uA
+     - 35.6 ns, 0
+   * - ff
+     - 21.6 ns, 2.33 uA
+     - 26.5 ns, 1.89 uA
+     - 26.9 ns, 0
+   * - sf
+     - 25.5 ns, 2.85 uA
+     - 30.2 ns, 1.55 uA
+     - 30.2 ns, 0
+   * - fs
+     - 23.0 ns, 1.22 uA
+     - 30.5 ns, 1.59 uA
+     - 30.6 ns, 0
+   * - ss with res_bcs
+     - 17.2 ns, 0
+     - 26.7 ns, 0.19 uA
+     - 36.3 ns, 0
+   * - ff, 1.2 V
+     - 21.9 ns, 2.42 uA
+     - 26.8 ns, 2.02 uA
+     - 26.9 ns, 0
+   * - ff, 1.2 V, 125 C
+     - 28.6 ns, 2.67 uA
+     - 31.0 ns, 0.56 uA
+     - 35.4 ns, 0
+
+The spread table is the rise with 0 pF at each MOS corner, at its locked
+supply and temperature, with each of rppd's three sections, for the record's
+drive and for one unit more and one unit less of each drive (pull and limit
+for the offset booster, pull and pull-up for the ratio booster, whose single
+pull unit has no variant with one unit less).
+
+.. list-table:: Spread table of the offset booster, rise in ns
+   :header-rows: 1
+
+   * - Drive
+     - tt wcs, typ, bcs
+     - ss wcs, typ, bcs
+     - ff wcs, typ, bcs
+     - sf wcs, typ, bcs
+     - fs wcs, typ, bcs
+   * - record
+     - 25.2, 24.8, 23.9
+     - 24.3, 20.9, 17.2
+     - 22.5, 22.2, 21.6
+     - 25.9, 25.5, 24.8
+     - 24.1, 23.0, 21.0
+   * - pull - 1
+     - 25.1, 24.5, 23.4
+     - 23.8, 19.9, 17.3
+     - 22.4, 21.9, 21.0
+     - 25.7, 25.1, 24.0
+     - 24.0, 22.7, 20.5
+   * - pull + 1
+     - 25.3, 24.9, 24.1
+     - 24.6, 21.5, 17.1
+     - 22.5, 22.4, 21.9
+     - 26.1, 25.8, 25.3
+     - 24.2, 23.1, 21.3
+   * - limit - 1
+     - 25.3, 24.8, 23.9
+     - 24.3, 20.9, 17.2
+     - 22.5, 22.2, 21.5
+     - 25.9, 25.5, 24.7
+     - 24.1, 23.0, 21.0
+   * - limit + 1
+     - 25.2, 24.7, 23.9
+     - 24.3, 21.0, 17.2
+     - 22.5, 22.3, 21.7
+     - 25.9, 25.5, 24.9
+     - 24.1, 23.0, 21.0
+
+The offset booster's worst entry is 26.1 ns (sf with res_wcs and one pull
+unit more) and its best 17.1 ns (ss with res_bcs and one pull unit more). The
+ratio booster's worst is 37.0 ns (ss with res_wcs and one pull unit more)
+and its best 24.5 ns (ff with res_typ and one pull unit more). The limit's
+unit either way moves no entry by more than 0.1 ns, because the PMOS switch
+and the pull units already hold the drive near the limit at ss and below it
+at the faster corners.
+
+.. list-table:: Hand-over on the 5 ns ramp at ss, IX's error at the last release
+   :header-rows: 1
+
+   * - Figure
+     - offset
+     - ratio
+   * - res_wcs, 0 pF
+     - -0.42 uA
+     - -0.93 uA
+   * - res_bcs, 0 pF
+     - 0.02 uA
+     - -0.14 uA
+   * - res_wcs, 0.5 pF
+     - -2.92 uA
+     - -1.30 uA
+   * - res_bcs, 0.5 pF
+     - -1.75 uA
+     - -0.41 uA
+   * - dead zone over the resistor from the record, res_wcs and res_bcs
+     - 0.86 and 1.05 uA
+     - 1.53 and 1.86 uA
+   * - fast node's capacitance at 20 uA, from its admittance
+     - 44.3 fF
+     - 154 fF
+   * - fast node's steepest climb after its dip, 0 pF
+     - 42 mV/ns
+     - 15 mV/ns
+   * - fast node's lowest voltage during the step, 0 pF
+     - 179 mV
+     - 387 mV
+
+A negative hand-over error means that IX had already passed its final value
+when the pull-down let go. With the ideal source the fast node still climbs
+at the release, and the current that recharges it makes the resistor's drop
+read a larger error than IX carries, so the booster lets go late, as the
+review foresaw (R34). On a quasi-static edge with 0.5 pF the offset booster
+lets go 2.9 uA past IX's final value, and IX then takes 43 ns.
+
+.. list-table:: 0.2 uA steps at 2 and at 20 uA of signal, overshoot of IX
+   :header-rows: 1
+
+   * - Corner, source capacitance
+     - offset, 2 uA
+     - offset, 20 uA
+     - ratio, 2 uA
+     - ratio, 20 uA
+   * - ss, 0 pF
+     - 0.007 %
+     - 0.000 %
+     - 0.018 %
+     - 0.47 %
+   * - ss, 0.5 pF
+     - 0.004 %
+     - 1.47 %
+     - 0.027 %
+     - 1.52 %
+   * - ff, 0 pF
+     - 0.000 %
+     - 0.004 %
+     - 0.001 %
+     - 1.51 %
+   * - ff, 0.5 pF
+     - 0.000 %
+     - 0.88 %
+     - 0.002 %
+     - 2.18 %
+
+No 0.2 uA step turns any booster output on, at any of the eight corners of
+the main runs, so these overshoots are the passive loop's own, and the
+passive loop does not ring.
+
+The edge cases count the on intervals of each output. Neither booster
+toggles in any case, at ss or ff, with 0 or 0.5 pF, or in any of the 40
+mismatch samples. The offset booster's steps of 1.25 and 2.09 uA up from 0
+and down from 20 uA never turn it on, because its dead zone on the bench is
+twice the tables' (see Estimates against the bench), so those steps settle
+passively. It turns on for the 0.3 uA/ns ramp up, 3 times at ss with 0 pF,
+2 times with 0.5 pF and at most 3 times over the samples, and for the sine
+at most twice in one half period at ss and over the samples. At ff it never
+turns on. The ratio booster turns on once for the step of 3.72 uA back up to
+20 uA at ss and in the samples, once for the 0.3 uA/ns ramp up (twice in the
+samples), its pull-up once for that ramp down, and each output once in a
+half period of the sine at ss.
+
+.. list-table:: Edge cases, on intervals and IX's peak-to-peak after the last release
+   :header-rows: 1
+
+   * - Case
+     - offset, ss 0 pF
+     - offset, ss 0.5 pF
+     - offset, 40 samples
+     - ratio, ss 0 pF (pull, pull-up)
+     - ratio, 40 samples
+   * - 0.3 uA/ns ramp up
+     - 3, 0.25 uA
+     - 2, 2.55 uA
+     - 3, 2.16 uA
+     - 1 and 0, 0.41 uA
+     - 2 and 0, 2.57 uA
+   * - 0.3 uA/ns ramp down
+     - 0, 0.002 uA
+     - 0, 0.002 uA
+     - 0, 0.001 uA
+     - 0 and 1, 3.44 uA
+     - 0 and 1, 3.71 uA
+   * - step back up to 20 uA from 20 uA less twice the release error
+     - 0, 0.000 uA
+     - 0, 0.000 uA
+     - 0, 0.000 uA
+     - 1 and 0, 0.28 uA
+     - 1 and 0, 0.77 uA
+   * - 5 MHz sine, most in one half period
+     - 2
+     - 2
+     - 2
+     - 1 and 1
+     - 1 and 1
+   * - every other case
+     - 0
+     - 0
+     - 0
+     - 0 and 0
+     - 0 and 0
+
+The peak-to-peak after a ramp includes IX's own settling after the ramp's
+end, which is why it reaches 2.6 uA with 0.5 pF.
+
+.. list-table:: IX's error at 4 and 20 uA, booster against the passive copier
+   :header-rows: 1
+
+   * - Corner
+     - offset
+     - ratio
+     - passive
+   * - tt
+     - 0.0019, -0.0005 uA
+     - 0.0019, -0.0005 uA
+     - 0.0019, -0.0005 uA
+   * - ss
+     - 0.0022, -0.0171 uA
+     - 0.0021, -0.0171 uA
+     - 0.0022, -0.0170 uA
+   * - ff
+     - 0.0041, 0.0115 uA
+     - 0.0041, 0.0114 uA
+     - 0.0041, 0.0115 uA
+   * - sf
+     - 0.0035, 0.0028 uA
+     - 0.0035, 0.0027 uA
+     - 0.0035, 0.0028 uA
+   * - fs
+     - 0.0013, -0.0050 uA
+     - 0.0013, -0.0050 uA
+     - 0.0013, -0.0050 uA
+   * - ff, 1.2 V
+     - 0.0031, 0.0045 uA
+     - 0.0031, 0.0045 uA
+     - 0.0031, 0.0045 uA
+   * - ff, 1.2 V, 125 C
+     - 0.0541, 0.0242 uA
+     - 0.0541, 0.0241 uA
+     - 0.0541, 0.0243 uA
+
+Both boosters stay within 0.0002 uA of the passive copier at every corner,
+and at ff, 1.2 V and 125 C the offset booster's pull-down carries 0.5 pA at
+4 uA and 0.03 pA at 20 uA. The DC error of 0.054 uA at 4 uA there is the
+passive copier's own.
+
+.. list-table:: Mismatch at tt and 1.08 V
+   :header-rows: 1
+
+   * - Figure
+     - offset
+     - ratio
+   * - samples with an output above 1 nA at 4 or 20 uA, seeds 1 to 40
+     - 0 of 40
+     - 0 of 40
+   * - the same, seeds 1001 to 1200
+     - 0 of 200
+     - 0 of 200
+   * - sigma of IX's error at 20 uA, 40 samples, booster and passive
+     - 0.1184 and 0.1183 uA
+     - 0.1184 and 0.1183 uA
+   * - sigma of IX's error at 20 uA, 200 samples, booster and passive
+     - 0.1132 and 0.1132 uA
+     - 0.1132 and 0.1132 uA
+   * - sigma of the difference on the same samples, 40 and 200, at 20 uA
+     - 0.00036 and 0.00001 uA
+     - 0.00036 and 0.00001 uA
+   * - sigma at 4 uA, booster and passive, 200 samples
+     - 0.0509 and 0.0509 uA
+     - 0.0509 and 0.0509 uA
+
+.. list-table:: Supply, tail and pin
+   :header-rows: 1
+
+   * - Figure
+     - offset
+     - ratio
+     - passive
+   * - booster supply at rest at 0 and 20 uA, ff and 1.2 V
+     - 1.04 and 5.83 uA
+     - 2.42 and 25.8 uA
+     -
+   * - booster supply at its peak during the step, ff and 1.2 V
+     - 27.9 uA
+     - 51.0 uA
+     -
+   * - IX's level 200 ns and 1 us after the rising edge against its dc
+       value at 20 uA, ss
+     - -0.00003 and 0.00002 uA
+     - -0.00007 and 0.00001 uA
+     - 0.00000 and -0.00000 uA
+   * - the same, largest over the corners
+     - -0.00085 uA (ff)
+     - 0.00020 uA (sf)
+     - 0.000003 uA
+   * - iin at rest at 0 and 20 uA, ss
+     - 439 and 295 mV
+     - 439 and 295 mV
+     - 439 and 295 mV
+   * - iin's lowest during the step, ss, 0 and 0.5 pF
+     - 146 and 233 mV
+     - 273 and 280 mV
+     - 44 and 211 mV
+
+Choice
+~~~~~~
+
+The offset booster is chosen, and the copier of the sizing record uses it.
+The ratio booster is rejected: its copies must be three times wider to hold
+the ratio's margin at 4 uA, so it draws 25.8 uA at 20 uA at ff and 1.2 V
+against the 7 uA of the supply table, its hand-over on the ramp at ss with
+res_wcs is -0.93 uA against the line of 0.5 uA, and its fast node of 154 fF
+leaves it no faster than the passive copier at ss (36.3 ns against
+35.6 ns). The offset booster meets four of the lines of the boosted input:
+it is off at rest in 40 of 40 and 200 of 200 samples, IX's DC error stays
+within 0.0002 uA of the passive copier's at every corner and at ff, 1.2 V and
+125 C, its hand-over on the 5 ns ramp is -0.42 uA with res_wcs and 0.02 uA
+with res_bcs, and it draws 5.83 uA at rest at 20 uA. It misses the speed
+lines. IX settles in 24.3 ns at ss with the ideal source against 13 ns, and
+the spread table's worst entry is 26.1 ns against 16 ns. With 0.5 pF on iin
+it lets go 2.9 uA past IX's final value and takes 43.2 ns, so the hand-over
+line with 0.5 pF is missed too. At the faster corners it overshoots IX by
+1.2 to 2.9 uA, which the row-5 study will see as a tail in the system. Each
+miss stands in signoff/pending with its figure.
+
+The study keeps the hand-over line and misses the settling line, as the
+review allows when no arrangement meets both (R34). The offset booster's
+hand-over is read while the fast node still climbs, at 42 mV/ns on 44 fF,
+about 1.9 uA of recharge current, and its release comes late for that
+reason. A booster that reads IX's error without the fast node's recharge is
+the next attempt.
+
+Estimates against the bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+src/fukara/predict.py gives the booster's dead zone from the tables (the
+gate-voltage step that raises the copy's current by the dead zone's share at
+ss), the release error as that dead zone over the resistor, and IX's rise at
+ss as a boosted part, the gate line's swing charged by the drive and the mean
+error current, plus the passive tail from the release error at the decay
+rate of the passive loop. tests/test_booster.py compares both with the
+committed offset booster and fails when an estimate lies more than a factor
+of 1.5 from the bench.
+
+.. list-table:: Estimates of the offset booster against the bench at ss
+   :header-rows: 1
+
+   * - Figure
+     - Estimate
+     - Bench
+     - State
+   * - dead zone, res_bcs
+     - 28.9 mV
+     - 57.9 mV (tests/cases/booster_dead_zone.sp)
+     - listed miss
+   * - release error, res_bcs
+     - 1.05 uA
+     - 2.09 uA
+     - listed miss
+   * - rise, res_wcs, 0 pF
+     - 21.5 ns
+     - 24.3 ns
+     - within 1.5
+
+The dead zone is a listed miss. The tables' estimate counts only the bias
+current against the copy's gm, and leaves out the excess that the node x
+needs before it crosses the enable inverter's trip point, which on the bench
+doubles the dead zone. For the same reason the steps of 1.2 and 2 times the
+record's release error do not reach the offset booster's edge, and the edge
+cases exercise it with the ramp and the sine only.
+
+Not run: the crossings of corners (ss at -40 C, ff at 125 C and 1.08 V) other
+than ff at 1.2 V and 125 C, the booster on the extracted copier (it is not
+drawn), and the booster with the bias cell's current instead of an ideal
+source.

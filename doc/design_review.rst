@@ -3,7 +3,7 @@ Design review
 
 This is the project's own table of the findings of the design review of the
 folder plan (R1 to R13), of the cases of the second review (S1 to S3) and of
-the later reviews of the changed plan (R14 to R26), with the run that covers
+the later reviews of the changed plan (R14 to R34), with the run that covers
 each. The folder's design, budgets and specification that the findings refer
 to are in doc/folder.rst. Where a cover is still to come, the last column
 names the step in which it will land by its short title, set in italics, as
@@ -69,8 +69,12 @@ Findings of the design review
        study-copier at commit 5e75312) settles IX in 17.5 ns at ss with the
        chosen diode sense stage and no source capacitance, recorded as the
        first attempt at row 5 on the schematic, which does not meet IX's
-       share (fukara:regulated_input_settling, pending). Under R25 it is not
-       one of the row's three attempts, which need an extracted path. Row 5 itself lands in step *step and sine benches*.
+       share. That stage is ruled out by its offset (R27), and the booster
+       study (doc/copier.rst, section Booster, make study-booster at commit
+       792c7b1) settles IX in 24.3 ns at ss with the offset booster against
+       13 ns (fukara:booster_settling, pending). Under R25 neither is one of
+       the row's three attempts, which need an extracted path. Row 5 itself
+       lands in step *step and sine benches*.
    * - R3
      - high
      - With a 20 uA input at ss, out sits at 0.62 V and leaves only 0.46 V for
@@ -283,7 +287,10 @@ column, and lands in the step named there.
        the steps of both candidates with 0 and 0.5 pF on iin. The chosen
        stage keeps 52.2 degrees at 20 uA with 0.5 pF at ss and its IX
        overshoots by 3.7 uA, against 58.1 degrees with 0 pF, so the finding
-       stands (fukara:regulated_input_source_cap, pending). The range of 0 to
+       stood. With the offset booster that replaced the stage, IX settles in
+       43.2 ns at ss with 0.5 pF, and the booster lets go 2.9 uA past IX's
+       final value (doc/copier.rst, section Booster, make study-booster at
+       commit 792c7b1; fukara:booster_source_cap, pending). The range of 0 to
        0.5 pF is stated in the pin table of doc/folder.rst.
 
 Findings of the later reviews
@@ -346,8 +353,9 @@ the part of R15 that concerns the passive copier touch what is built.
        unit. The diode sense stage is chosen: at ss its loop crosses over at
        41.4 MHz with 58.1 degrees at 20 uA and 0 pF, IX settles in 17.5 ns,
        and it draws 16.5 uA at ff and 1.2 V. None of these meets its line
-       (pending rows fukara:regulated_input_margin, _settling and _supply),
-       and its own mismatch gives 0.67 uA of sigma on the copier's input.
+       and its own mismatch gives 0.67 uA of sigma on the copier's input, so
+       it is ruled out (R27) and its pending rows are replaced by the
+       booster's.
        predict.py's loop estimate is compared with the loop gain in
        tests/test_copier_study.py.
        The passive copier it must beat settles IX in 38.5 ns at ss with 2 uA
@@ -520,7 +528,7 @@ built, through the copier cell bench.
        copier cell bench repeats its step with ix loaded by 10 kOhm to
        vdd / 2.
      - Not covered yet. Step *row 5 on the schematic*, with the tail
-       estimate against its bench, and step *regulated input drawn*, with
+       estimate against its bench, and step *booster drawn*, with
        the copier cell bench's step into the load.
    * - R25
      - high
@@ -553,3 +561,130 @@ built, through the copier cell bench.
        tt and 1.08 V: a mean of 0.019 uA and a sigma of 0.67 uA, which alone
        is six times the whole sigma budget (doc/copier.rst, section Regulated
        input, make study-copier at commit 5e75312).
+
+Findings of the fifth review
+----------------------------
+
+The copier study found its class-A stage's own offset. Runs kept outside the
+project took that offset apart and tried two stages that pass no quiescent
+current through the signal path, and one reviewer, given the requirements and
+the changed plan only, read it (R27 to R33). A further run outside the project
+added R34. The booster study of doc/copier.rst, section Booster, is the cover
+named below, from ``make study-booster`` at commit 792c7b1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 35 30 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R27
+     - high
+     - At tt and 1.08 V over 40 samples, the copier study's diode sense stage
+       (3 uA of bias, a 1:4 NMOS mirror of 0.075 um2 units, gain 2) puts
+       0.67 uA sigma on IX against the input, where the breakpoint budget
+       leaves about 0.03 uA. The 1:4 mirror holds 91 % of that variance, and
+       no sizing of such a stage with its nodes fast enough comes below about
+       0.085 uA.
+     - The class-A stage is ruled out. The copier stays a passive
+       diode-connected mirror at DC, joined to the fast node through rppd,
+       and a booster cut off at rest drives the gate line while the error is
+       large.
+     - Covered. The offset booster's IX error has the passive copier's sigma
+       on the same samples at 20 uA (0.1184 against 0.1183 uA over 40,
+       0.1132 against 0.1132 uA over 200), and no booster output conducts at
+       rest in 40 of 40 or 200 of 200 samples. Rows 2 and 3 on the extracted
+       folder come in step *mismatch rows and faults*.
+   * - R28
+     - medium
+     - At ss, a voltage-mode stage whose fast node ends on a capacitor
+       settles IX into its 0.16 uA band in 20.4 ns by the bench's definition,
+       yet lies 0.2 uA low from 50 to 200 ns after the edge and reaches its
+       DC value only 200 to 500 ns after it.
+     - Each step bench also prints its final level against the dc value at
+       the same input, and the booster study prints IX 200 ns and 1 us after
+       the edge.
+     - Covered for the copier. IX lies within 0.00085 uA of its DC value at
+       20 uA 200 ns and 1 us after the edge at every corner with the offset
+       booster. The folder's step bench with final_high_err_ua comes in step
+       *step and sine benches*.
+   * - R29
+     - high
+     - The feasibility booster (ratio 3, rppd near 45 um) settles IX in
+       12.8 ns at ss, but 6 % more rppd or one pull-down unit less gives 12 to
+       21 ns. A ratio of 1.5 left it conducting at rest in 2 of 40 samples.
+     - The booster is sized for its spread. The study runs every MOS corner
+       with res_wcs, res_typ and res_bcs and one drive unit either way, and
+       the dead zone is wider than the sense copies' mismatch in every sample.
+     - Covered, and the line is missed. The offset booster's spread table
+       runs from 17.1 to 26.1 ns against 16 ns, and its drive units move no
+       entry by more than 1.0 ns (fukara:booster_spread, pending). Its dead
+       zone keeps it off at rest in 200 of 200 samples.
+   * - R30
+     - high
+     - At ss with res_wcs and a settled fast node, IX's error at the
+       hand-over is the dead zone over the resistor, 136 mV over 25.6 kOhm or
+       5.3 uA for the feasibility booster, and its 12.8 ns holds only while
+       the fast node still moves on a 100 ps edge. With 0.5 pF it took 34 ns.
+     - The hand-over error has a line of 0.5 uA at ss with res_wcs and
+       res_bcs, proven with a 5 ns ramp and with 0.5 pF, and an arrangement
+       that cannot meet it is rejected.
+     - Covered. On the 5 ns ramp the offset booster hands over at -0.42 uA
+       with res_wcs and 0.02 uA with res_bcs. With 0.5 pF it lets go 2.9 and
+       1.8 uA past IX's final value and IX takes 43.2 ns, which misses the
+       line (fukara:booster_source_cap, pending). The ratio booster, whose
+       ramp hand-over is -0.93 uA, is rejected.
+   * - R31
+     - high
+     - IX settles 2.4 ns later in the system than alone with the class-A
+       copier, and disturbances inside the booster's dead zone clear
+       passively with 6 to 8 ns, so IX alone at 14 ns gives 17.7 to 18.8 ns
+       in the system, over the 17 ns schematic line.
+     - Row 5's schematic line is the later of the three-part sum and IX's
+       settling in the system. IX's cell-bench line becomes 13 ns at ss.
+     - Not covered yet. The booster study measures IX alone, 24.3 ns at ss
+       against 13 ns (fukara:booster_settling, pending). IX in the system
+       comes in step *row 5 on the schematic*.
+   * - R32
+     - medium
+     - A 0.2 uA step puts 5 mV across the resistor against a dead zone of 70
+       to 136 mV, so the stability check never turns the booster on, while
+       the 5 MHz sine runs it at its edge near the first breakpoint.
+     - The 0.2 uA steps stay for the passive loop. Steps of 1.2 and 2 times
+       the hand-over error, ramps of 0.1 and 0.3 uA/ns and the sine exercise
+       the booster's edge at ss and ff with 0 and 0.5 pF and over 40 samples,
+       and sustained toggling fails.
+     - Covered. No 0.2 uA step turns a booster on, and with the offset booster
+       the loop overshoots such a step by 1.5 % at most. No case toggles. The offset booster turns
+       on up to 3 times on the 0.3 uA/ns ramp and twice in a half period of
+       the sine. Its dead zone on the bench is twice the tables' estimate, so
+       the steps of 1.2 and 2 times the record's release error leave it off,
+       which is a listed miss of the estimate in tests/test_booster.py.
+   * - R33
+     - medium
+     - At ff, 1.2 V and 125 C the feasibility booster's off devices leak 6 to
+       15 nA each and move IX by 0.011 uA, over the 0.01 uA line.
+     - The pull devices get a longer channel or a stack, and the spread of
+       one drive unit is run again.
+     - Covered. The offset booster's pull-down reaches the gate line through
+       a PMOS switch whose gate sits at the supply at rest, and carries
+       0.5 pA at 4 uA and 0.03 pA at 20 uA at ff, 1.2 V and 125 C. IX's DC
+       error there stays within 0.0002 uA of the passive copier's.
+   * - R34
+     - high
+     - At ss on a 100 ps step, a booster built to the hand-over line (ratio
+       near 1.06, a slow, well-matched mirror) hands over at 0.32 and 0.39 uA
+       but overshoots IX by 10 uA and takes 66 ns, because the current in the
+       resistor is IX's error plus the 4 to 5 uA that recharge the fast node.
+     - The hand-over line stays, the study prints IX's overshoot and the
+       fast node's capacitance and climb, and an arrangement must read IX's
+       error without the fast node's recharge, or the study names which line
+       it keeps and the miss stands in pending.
+     - Covered, and the finding stands. The offset booster's fast node
+       carries 44.3 fF and climbs at 42 mV/ns after its dip, and IX
+       overshoots by 0.42 uA at ss and up to 2.85 uA at the faster corners.
+       The study keeps the hand-over line and misses the settling line
+       (fukara:booster_overshoot and fukara:booster_settling, pending).

@@ -373,8 +373,10 @@ regulated.
 An outside run of one such stage on the copier as sized, made for the fourth
 review (R22, R24), needed k near 3.25 and settled IX in 12.4 ns at ss with no
 capacitance on iin and 14.7 ns with 0.5 pF, with at least 60.5 degrees of
-margin and about 16 uA. The step *regulated copier input study* chooses the
-stage from at least two candidates.
+margin and about 16 uA. The step *copier input study* chose such a stage
+from two candidates, found it ruled out by its own offset (R27), and then
+chose a booster that is cut off at rest from two arrangements (doc/copier.rst,
+section Booster).
 
 Row 5 is where the folder is most at risk. The output's rising settling falls
 into three parts, each with its own lever, and all three must fit in 17 ns on
@@ -515,10 +517,10 @@ be covered by these titles.
 
 1. copier4 with its cell bench
 2. chars and size
-3. regulated copier input study
+3. copier input study
 4. comparator on the schematic
 5. row 5 on the schematic
-6. regulated input drawn
+6. booster drawn
 7. scaler4 and bias
 8. comparator and steer drawn
 9. folder4 assembled with dc and startup benches
