@@ -92,22 +92,17 @@ def stimulus(handover_ua: float) -> tuple[str, list[booster_post.Window], booste
         points.append((at, points[-1][1]))
         points.append((at + ramp, level))
 
-    for share in (1.2, 2.0):
-        start = now + 50e-9
-        go(share * handover_ua, start)
-        windows.append(booster_post.Window(f"up{share:g}", start, start + HOLD_S))
-        go(0.0, start + HOLD_S)
-        windows.append(booster_post.Window(f"upback{share:g}", start + HOLD_S, start + 2 * HOLD_S - 50e-9))
-        now += 2 * HOLD_S
-    go(20.0, now + 50e-9)
-    now += 2 * HOLD_S
-    for share in (1.2, 2.0):
-        start = now + 50e-9
-        go(20.0 - share * handover_ua, start)
-        windows.append(booster_post.Window(f"down{share:g}", start, start + HOLD_S))
-        go(20.0, start + HOLD_S)
-        windows.append(booster_post.Window(f"downback{share:g}", start + HOLD_S, start + 2 * HOLD_S - 50e-9))
-        now += 2 * HOLD_S
+    for name, base, sense in (("up", 0.0, 1), ("down", 20.0, -1)):
+        if base != points[-1][1]:
+            go(base, now + 50e-9)
+            now += 2 * HOLD_S
+        for share in (1.2, 2.0):
+            start = now + 50e-9
+            go(base + sense * share * handover_ua, start)
+            windows.append(booster_post.Window(f"{name}{share:g}", start, start + HOLD_S))
+            go(base, start + HOLD_S)
+            windows.append(booster_post.Window(f"{name}back{share:g}", start + HOLD_S, start + 2 * HOLD_S - 50e-9))
+            now += 2 * HOLD_S
     go(0.0, now + 50e-9)
     now += 2 * HOLD_S
     for slope in (0.1, 0.3):
