@@ -4,7 +4,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from fukara import chars, kit, predict
-from fukara.record import BOOSTER_GROUPS, COMPARATOR_GROUPS, OFFSET_GROUPS, RATIO_GROUPS, DeviceGroup, FolderRecord, Made, parse
+from fukara.record import (BOOSTER_GROUPS, COMPARATOR_GROUPS, OFFSET_GROUPS, RATIO_GROUPS, DeviceGroup, FolderRecord,
+                           Made, parse)
 
 DEVICE = "sg13_lv_pmos"
 # the copier is judged at the ss corner for headroom and settling, and at tt for mismatch
@@ -45,7 +46,7 @@ BOOSTER_REST_SIGMAS = 4.5
 # the passive loop of gate line and fast node must not ring at ff with res_bcs, which bounds the resistor
 BOOSTER_DAMPING = 1.0
 # fast's capacitance besides the sense copies' gates (input device, input cascode, clamps and half the resistor),
-# from the ac admittance of fast in the booster study at ss and 20 uA
+# an estimate; with it the offset booster's fast node comes 8 fF above the booster study's ac admittance at ss
 BOOSTER_FAST_FIXED_FF = 30.0
 # the boosted part of the rise, which sets the drive from the gate line's charge
 BOOSTER_RISE_NS = 14.0
@@ -424,8 +425,8 @@ def booster_sizing(request: Request, record: FolderRecord, tables: dict[str, cha
     rest = ss.at_current(copier.l_um, SATURATION_VDS_V, request.keep_alive_ua / copier.total_w_um)
     swing_mv = 1000 * (full.vgs_v - rest.vgs_v)
     step_ua = (request.folds + 1) * request.fold_current_ua
-    # a copier that the passive loop alone moves in time still gets one unit of drive
     drive = gate_cap_ff * swing_mv / BOOSTER_RISE_NS / 1000 - (step_ua + release) / 2
+    # a copier that the passive loop alone moves in time still gets one unit of drive
     if topology == "offset":
         # the bias current caps the drive, one unit of the limit carrying one bias current
         pull_units, limit_units = BOOSTER_PULL_UNITS, max(1, math.ceil(drive / (share * current)))
@@ -449,8 +450,9 @@ def booster_record(request: Request, record: FolderRecord, tables: dict[str, cha
     input_w = width_for_gm_id(tables["nmos_ss"], BOOSTER_INPUT_L_UM, request.full_scale_ua, BOOSTER_INPUT_GM_ID)
     groups = {"input": _booster_group("input", input_w, BOOSTER_INPUT_L_UM),
               "sense": _booster_group("sense", sizing.sense_w_um, copier.l_um, BOOSTER_SENSE_UNITS)}
+    compare = BOOSTER_RATIO_UNITS if topology == "ratio" else BOOSTER_SENSE_UNITS
     units = {"mirror": BOOSTER_SENSE_UNITS, "pull": sizing.pull_units, "pull_up": sizing.pull_units,
-             "limit": sizing.limit_units, "compare": BOOSTER_RATIO_UNITS if topology == "ratio" else BOOSTER_SENSE_UNITS}
+             "limit": sizing.limit_units, "compare": compare}
     names = [*BOOSTER_GROUPS, *(RATIO_GROUPS if topology == "ratio" else OFFSET_GROUPS)]
     for name in names:
         if name not in groups:
