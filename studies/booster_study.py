@@ -211,25 +211,18 @@ def edge_match_run(rec, topology, build, edges, first, samples):
     deck = (ROOT / "benches/booster_edges_match.sp").read_text().replace("ibias=0", f"ibias={bias:g}", 1)
     deck = deck.replace("{stop}", "$&stop")
     simulate(deck, folder, kit.CORNERS["tt"], files, vdd=kit.CORNERS["ss"].vdd, mismatch=True)
-    worst, toggles = {}, 0
-    for seed in range(first, first + samples):
-        up = folder / f"edges_up_seed{seed}.txt" if topology == "ratio" else None
-        found = booster_post.edge_figures(folder / f"edges_seed{seed}.txt", up, windows, sine, half, "m")
-        toggles += found.pop("toggling_m") > 0
-        for name, value in found.items():
-            worst[name] = max(worst.get(name, value), value)
-    worst["toggling_samples_m"] = toggles
-    return worst
+    return [booster_post.edge_figures(folder / f"edges_seed{seed}.txt",
+                                      folder / f"edges_up_seed{seed}.txt" if topology == "ratio" else None,
+                                      windows, sine, half, "m")
+            for seed in range(first, first + samples)]
 
 
-def merged(parts: list[dict[str, float]]) -> dict[str, float]:
-    """The worst of each figure over the chunks of the edge cases' samples, and the sum of the toggling samples."""
-    found = {}
-    for part in parts:
-        for name, value in part.items():
-            if name == "toggling_samples_m":
-                found[name] = found.get(name, 0) + value
-            else:
+def merged(samples: list[dict[str, float]]) -> dict[str, float]:
+    """The worst of each edge figure over the samples, and how many samples toggle."""
+    found = {"toggling_samples_m": sum(sample["toggling_m"] > 0 for sample in samples)}
+    for sample in samples:
+        for name, value in sample.items():
+            if name != "toggling_m":
                 found[name] = max(found.get(name, value), value)
     return found
 
@@ -292,13 +285,14 @@ def main() -> int:
     with ThreadPoolExecutor(arguments.jobs) as pool:
         results = list(pool.map(one, work))
     figures = {}
-    samples = {name: value for name, value, _ in results if isinstance(value, list)}
+    # the edge cases' samples come in chunks, one list of figures a chunk
     chunks = {}
     for name, value, _ in results:
         if " edges mismatch " in name:
-            chunks.setdefault(name.rsplit(" ", 1)[0], []).append(value)
+            chunks.setdefault(name.rsplit(" ", 1)[0], []).extend(value)
     results = [item for item in results if " edges mismatch " not in item[0]]
-    results += [(name, merged(parts), 0.0) for name, parts in chunks.items()]
+    samples = {name: value for name, value, _ in results if isinstance(value, list)}
+    results += [(name, merged(found), 0.0) for name, found in chunks.items()]
     for name, value, seconds in results:
         if isinstance(value, list):
             continue
