@@ -680,6 +680,13 @@ share one line.
      - 28.55
      - at least 0
 
+At the crossing of ff with 1.08 V and 125 C, outside the locked corners, the
+IX cascode leaves saturation with out at 0.58 V and above while IX stays
+within 0.03 uA of the input, so the rows copier_cascode_margin_out580, _out620
+and _out660 are a listed miss at that crossing (vds - vdsat of -6.3, -44.3
+and -80.7 mV in ``signoff sim signoff/folder4.toml copier --corner ff --at
+vdd=1.08 --at temp=125`` at commit 8963041).
+
 .. list-table:: Step settling of IX into 0.16 uA, signoff run at commit 282302e
    :header-rows: 1
 
@@ -2081,7 +2088,8 @@ doubles the dead zone. For the same reason the steps of 1.2 and 2 times the
 record's release error do not reach the offset booster's edge, and the edge
 cases exercise it with the ramp and the sine only.
 
-Not run: the crossings of corners (ss at -40 C, ff at 125 C and 1.08 V) other
-than ff at 1.2 V and 125 C, the booster on the extracted copier (it is not
-drawn), and the booster with the bias cell's current instead of an ideal
-source.
+Not run: the booster at the crossings of ss with -40 C and of ff with 125 C
+and 1.08 V (the copier cell bench has run the latter, with the listed miss
+that follows the table of the IX stack's headroom), the booster on the
+extracted copier (it is not drawn), and the booster with the bias cell's
+current instead of an ideal source.
